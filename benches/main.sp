@@ -1,0 +1,22 @@
+* main: VREF against its nominal value after a supply ramp
+.include ../spice/reuvref.spice
+.include load.spice
+.param vdd=1.2 range=1
+.param nominal={0.5 + 0.3*range}
+
+* Supply ramp through 1 Ohm, EN tied high, RANGE static, both through 1 kOhm
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+ven en_drive 0 pwl(0 0 10u {vdd})
+ren en_drive en 1k
+vrange range_drive 0 {vdd*range}
+rrange range_drive range 1k
+
+xdut vdd 0 en range vref reuvref
+xload vref 0 reuvref_load
+
+.option method=gear reltol=1e-4
+.tran 0.1u 40u
+.meas tran vref_final avg v(vref) from=35u to=40u
+.meas tran error_pct param='100*(vref_final - nominal)/nominal'
+.end
