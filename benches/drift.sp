@@ -1,0 +1,31 @@
+* drift: box-method temperature drift of VREF from -20 to 110 C
+.include ../spice/reuvref.spice
+.include load.spice
+.param vdd=1.2 range=1
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vrange range_drive 0 {vdd*range}
+rrange range_drive range 1k
+
+xdut vdd 0 en range vref reuvref
+xload vref 0 reuvref_load
+
+* Running state for the first point; the sweep then follows it
+.nodeset v(xdut.node_a)=0.655 v(xdut.node_b)=0.655 v(xdut.mirror_gate)={vdd-0.437}
++ v(xdut.bias_n)=0.311 v(xdut.bias_p)={vdd-0.45} v(xdut.string_top)=0.8 v(xdut.xcore.q2_base)=0.567
++ v(xdut.pair_a)={vdd-0.447} v(xdut.pair_b)={vdd-0.447} v(xdut.xota.miller)={vdd-0.447}
++ v(xdut.tail)=0.237 v(xdut.xstartup.kick)=0.016
+
+* 14 points, 10 C apart
+.dc temp -20 110 10
+.meas dc vref_cold find v(vref) at=-20
+.meas dc vref_room find v(vref) at=30
+.meas dc vref_hot find v(vref) at=110
+.meas dc vref_max max v(vref)
+.meas dc vref_min min v(vref)
+.meas dc vref_mean avg v(vref)
+.meas dc ppm_per_c param='1e6*(vref_max - vref_min)/(vref_mean*130)'
+.end

@@ -1,0 +1,92 @@
+* startup_skew: start-up and enable with a 3-sigma imbalance between node_a and node_b
+.include load.spice
+.param vdd=1.08 range=1
+.param skew=1 mode=0
+.csparam nominal={0.5 + 0.3*range}
+.csparam edge={30u*mode}
+
+* mode 0 ramps the supply with EN tied high. mode 1 holds EN low until 30 us, then
+* gives it a 100 ns edge. Supply through 1 Ohm, EN and RANGE through 1 kOhm.
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+ven en_drive 0 pwl(0 0 10u {vdd*(1-mode)} 30u {vdd*(1-mode)} 30.1u {vdd})
+ren en_drive en 1k
+vrange range_drive 0 {vdd*range}
+rrange range_drive range 1k
+
+vstartup_ground startup_ground 0 0
+xcontrol vdd 0 en range en_p en_n range_p range_n reuvref_control
+xbias vdd 0 en_p en_n bias_n bias_p reuvref_bias
+xstartup vdd startup_ground en_p node_a bias_n mirror_gate bias_p reuvref_startup
+xmirror vdd mirror_gate node_a node_b string_top en_p reuvref_mirror
+xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
+xota vdd 0 pair_a pair_b tail bias_n mirror_gate reuvref_ota
+xselect vdd 0 range_p range_n string_top string_tap vref reuvref_select
+xload vref 0 reuvref_load
+
+* Imbalance, outside the product cells. 3-sigma OTA offset (1.5 mV, about 0.4% of node_b
+* near Q1's turn-on) plus 3-sigma mirror error (0.7%) make 1.1% of a branch current. With
+* skew = 1 it goes into node_b (1.1% of M2, the sign that pushes the core to zero), with
+* skew = -1 into node_a (4.4% of M2, so the same fraction of M1's current).
+.if (skew > 0)
+xskew node_b mirror_gate vdd vdd sg13_lv_pmos w=0.53u l=6u ng=1 as=0.18p ad=0.18p ps=1.74u pd=1.74u
+.else
+xskew node_a mirror_gate vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+.endif
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vref) v(mirror_gate) v(xstartup.kick) i(vstartup_ground)
+tran 50n 90u
+linearize
+let stop = 90u
+let last = length(time) - 1
+let tail = time ge (stop - 5u)
+let final = mean(v(vref) * tail) / mean(tail)
+
+let outside = abs(v(vref) - final) gt (0.01 * final)
+let skew_settle_us = 1e6 * (vecmax(time * outside) - edge)
+if abs(final - nominal) > 0.1 * nominal
+  let skew_settle_us = 1e6 * (stop - edge)
+end
+let skew_final_pct = 100 * final / nominal
+let skew_release_ua = 1e6 * mean(i(vstartup_ground) * tail) / mean(tail)
+
+* Kick events after the edge: the first release (kick below 0.1 V), and each restore
+* (kick back above 0.3 V after a release), with the longest release-to-restore time
+let kick = v(xstartup.kick)
+let released = 0
+let skew_first_release_us = -1
+let skew_restores = 0
+let skew_restore_us = 0
+let release_time = 0
+let k = 0
+while k <= last
+  if time[k] > edge
+    if released = 0
+      if kick[k] < 0.1
+        let released = 1
+        let release_time = time[k]
+        if skew_first_release_us < 0
+          let skew_first_release_us = 1e6 * (time[k] - edge)
+        end
+      end
+    else
+      if kick[k] > 0.3
+        let released = 0
+        let skew_restores = skew_restores + 1
+        if 1e6 * (time[k] - release_time) > skew_restore_us
+          let skew_restore_us = 1e6 * (time[k] - release_time)
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+
+print skew_settle_us skew_final_pct skew_release_ua skew_first_release_us skew_restores skew_restore_us
+.endc
+
+.end
