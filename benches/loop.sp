@@ -22,7 +22,7 @@ rrange range_drive range 1k
 * Top level as in spice/reuvref.spice, except that the OTA drives ota_out
 xcontrol vdd 0 en range en_p en_n range_p range_n reuvref_control
 xbias vdd 0 en_p en_n bias_n bias_p reuvref_bias
-xstartup vdd 0 en_p node_a bias_n mirror_gate bias_p reuvref_startup
+xstartup vdd 0 en_p node_a bias_n mirror_gate bias_p pair_a reuvref_startup
 xmirror vdd mirror_gate node_a node_b string_top en_p reuvref_mirror
 xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
 xota vdd 0 pair_a pair_b tail bias_n ota_out reuvref_ota

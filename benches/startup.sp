@@ -19,7 +19,7 @@ vstartup_supply vdd startup_supply 0
 vstartup_ground startup_ground 0 0
 xcontrol vdd 0 en range en_p en_n range_p range_n reuvref_control
 xbias bias_supply 0 en_p en_n bias_n bias_p reuvref_bias
-xstartup startup_supply startup_ground en_p node_a bias_n mirror_gate bias_p reuvref_startup
+xstartup startup_supply startup_ground en_p node_a bias_n mirror_gate bias_p pair_a reuvref_startup
 xmirror vdd mirror_gate node_a node_b string_top en_p reuvref_mirror
 xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
 xota vdd 0 pair_a pair_b tail bias_n mirror_gate reuvref_ota

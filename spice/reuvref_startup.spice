@@ -1,6 +1,6 @@
 * reuvref_startup: kick for the core and the bias cell, released by Q1's own current
 
-.subckt reuvref_startup VDD VSS en_p node_a bias_n mirror_gate bias_p
+.subckt reuvref_startup VDD VSS en_p node_a bias_n mirror_gate bias_p pair_a
 
 * Kick precharge while EN is low, and supply coupling for a ramp with EN tied high
 xprecharge kick en_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -48,9 +48,16 @@ xkick_bias_1 bias_p kick kick_bias_1 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p
 xkick_bias_2 kick_bias_1 kick kick_bias_2 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_bias_en kick_bias_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* Kick on the OTA's diode node. With Q1 off, node_a equals node_b and the OTA's output is
+* set by offset and leakage, which can turn the mirror off against the kick (seen at -20 C).
+* Pulling pair_a down makes the first stage turn the driver off, so the OTA helps the kick.
+xkick_ota_1 pair_a kick kick_ota_1 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_ota_2 kick_ota_1 kick kick_ota_2 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_ota_en kick_ota_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * Release: one npn13G2 unit beside Q1 copies Q1's current density, so kick falls only once
 * Q1 itself conducts (not at an NMOS threshold on node_a), and only while bias_n is up.
-xsense kick node_a release VSS npn13G2 Nx=1
+xsense kick node_a release VSS npn13G2 Nx=1 selft=0
 xrelease release bias_n VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 xwire_kick kick VSS cparasitic c=10f
