@@ -28,28 +28,24 @@ rreference reference 0 1k
 .control
 op
 let vref_op = v(vref)
-print vref_op
-
-noise v(vref) vsupply dec 10 10 100k
-setplot noise2
-let output_uv = 1e6*onoise_total
-print output_uv
-
-* rppd against the ideal resistor at 1 kHz
-setplot op1
 let check_ohm = v(check)/100n
+print vref_op check_ohm
+
+* Plots in order: op1, then noise1/noise2 (output), noise3/noise4 (rppd unit),
+* noise5/noise6 (ideal resistor); every figure below names its plot.
+noise v(vref) vsupply dec 10 10 100k
 noise v(check) vsupply lin 2 1k 1.001k
-let check_density = noise3.onoise_spectrum[0]
 noise v(reference) vsupply lin 2 1k 1.001k
-let reference_density = noise5.onoise_spectrum[0]
-let rppd_noise_ratio = (check_density^2/check_ohm)/(reference_density^2/1000)
-print check_ohm rppd_noise_ratio
+
+* rppd against the ideal resistor at 1 kHz: densities squared over resistance give 4kT each
+let rppd_noise_ratio = (noise3.onoise_spectrum[0]^2/op1.check_ohm)/(noise5.onoise_spectrum[0]^2/1000)
+let output_uv = 1e6*noise2.onoise_total
 
 * A silent rppd would make the estimate worthless, so the figure fails then
 if rppd_noise_ratio < 0.8 or rppd_noise_ratio > 1.25
   echo "rppd thermal noise missing from .noise, output noise not estimated"
   let output_uv = 1e9
-  print output_uv
 end
+print rppd_noise_ratio output_uv
 .endc
 .end

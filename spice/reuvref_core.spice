@@ -512,6 +512,13 @@ xpair_b1 pair_b node_b tail VSS sg13_lv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p p
 xpair_b2 pair_b node_b tail VSS sg13_lv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpair_a2 pair_a node_a tail VSS sg13_lv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* Lag capacitor on node_a, 2 x 40/40 um cap_cmim (4.8 pF). The pair's gates load both nodes
+* alike, so node_b (R2b) was four times slower than node_a (R2a = R2b/4); when the currents
+* fell after an overshoot, node_b stayed high, the OTA read 'too much current' and drove the
+* core to zero (start-up at -20 C). With this capacitor node_a is the slower node on a fall.
+xlag_a_1 node_a VSS cap_cmim w=40u l=40u
+xlag_a_2 node_a VSS cap_cmim w=40u l=40u
+
 * Wire loads; node_b stays light so that the negative path keeps its lead
 xwire_a node_a VSS cparasitic c=60f
 xwire_b node_b VSS cparasitic c=25f
