@@ -1,11 +1,4 @@
 * loop: phase margin of the core loop at mirror_gate, Tian's two-injection method
-.include ../spice/reuvref_control.spice
-.include ../spice/reuvref_bias.spice
-.include ../spice/reuvref_startup.spice
-.include ../spice/reuvref_mirror.spice
-.include ../spice/reuvref_core.spice
-.include ../spice/reuvref_ota.spice
-.include ../spice/reuvref_select.spice
 .include load.spice
 .param vdd=1.2 range=1
 .csparam nominal={0.5 + 0.3*range}
@@ -33,13 +26,20 @@ xload vref 0 reuvref_load
 vprobe ota_out mirror_gate dc 0 ac 0
 iprobe 0 mirror_gate dc 0 ac 0
 
-.option method=gear reltol=1e-4
+.nodeset v(node_a)=0.655 v(node_b)=0.655 v(mirror_gate)={vdd-0.437} v(ota_out)={vdd-0.437}
++ v(bias_n)=0.311 v(bias_p)={vdd-0.45} v(string_top)=0.8 v(xcore.q2_base)=0.567
++ v(pair_a)={vdd-0.447} v(pair_b)={vdd-0.447} v(xota.miller)={vdd-0.447}
++ v(tail)=0.237 v(xstartup.kick)=0.016
+
+* rshunt (1 pS from every node) keeps the repeated operating points of the two ac runs from
+* failing on the floating inner nodes of rppd and on the kick node.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
 save v(ota_out) v(mirror_gate) i(vprobe) v(vref)
-* No .nodeset: with one the operating point fails to converge, and from all zeros Newton
-* lands in the running state, which is checked below.
+* The running state is chosen by .nodeset (values near the typical operating point) and
+* checked below; from all zeros Newton failed at some temperatures.
 let vref_op = 0
 op
 let vref_op = v(vref)

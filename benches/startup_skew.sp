@@ -28,11 +28,11 @@ xload vref 0 reuvref_load
 * near Q1's turn-on) plus 3-sigma mirror error (0.7%) make 1.1% of a branch current. With
 * skew = 1 it goes into node_b (1.1% of M2, the sign that pushes the core to zero), with
 * skew = -1 into node_a (4.4% of M2, so the same fraction of M1's current).
-.if (skew > 0)
-xskew node_b mirror_gate vdd vdd sg13_lv_pmos w=0.53u l=6u ng=1 as=0.18p ad=0.18p ps=1.74u pd=1.74u
-.else
-xskew node_a mirror_gate vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-.endif
+* Both devices are always there; the one not chosen has its gate held at VDD.
+bskew_b skew_gate_b 0 v = {skew} > 0 ? v(mirror_gate) : v(vdd)
+bskew_a skew_gate_a 0 v = {skew} < 0 ? v(mirror_gate) : v(vdd)
+xskew_b node_b skew_gate_b vdd vdd sg13_lv_pmos w=0.53u l=6u ng=1 as=0.18p ad=0.18p ps=1.74u pd=1.74u
+xskew_a node_a skew_gate_a vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 .option method=gear reltol=1e-4
 

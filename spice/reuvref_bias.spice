@@ -13,8 +13,9 @@ xwide_2 bias_p bias_n degen VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps
 xwide_3 bias_p bias_n degen VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xwide_4 bias_p bias_n degen VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Rs, 46 kOhm of rppd
-xrs degen VSS VSS rppd w=1u l=175u
+* Rs, 65 kOhm of rppd: 0.9, 1.1 and 1.4 uA a branch at -20, 27 and 110 C (tt). At 46 kOhm the
+* OTA ran at 1.6 uA a unit and the whole reference drew 60.8 uA at 110 C, over the supply row.
+xrs degen VSS VSS rppd w=1u l=250u
 
 * Power-down: PMOS gate to VDD, bias_n to ground
 xoff_p bias_p en_p VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
