@@ -26,13 +26,22 @@ xload vref 0 reuvref_load
 vprobe ota_out mirror_gate dc 0 ac 0
 iprobe 0 mirror_gate dc 0 ac 0
 
+* The restore stack's 27 inner nodes share VDD evenly; without these values Newton failed on
+* them at the slow corner and -20 C.
 .nodeset v(node_a)=0.655 v(node_b)=0.655 v(mirror_gate)={vdd-0.437} v(ota_out)={vdd-0.437}
 + v(bias_n)=0.311 v(bias_p)={vdd-0.45} v(string_top)=0.8 v(xcore.q2_base)=0.567
 + v(pair_a)={vdd-0.447} v(pair_b)={vdd-0.447} v(xota.miller)={vdd-0.447}
 + v(tail)=0.237 v(xstartup.kick)=0.016
++ v(xstartup.restore_1)={vdd*1/28} v(xstartup.restore_2)={vdd*2/28} v(xstartup.restore_3)={vdd*3/28} v(xstartup.restore_4)={vdd*4/28} v(xstartup.restore_5)={vdd*5/28}
++ v(xstartup.restore_6)={vdd*6/28} v(xstartup.restore_7)={vdd*7/28} v(xstartup.restore_8)={vdd*8/28} v(xstartup.restore_9)={vdd*9/28} v(xstartup.restore_10)={vdd*10/28}
++ v(xstartup.restore_11)={vdd*11/28} v(xstartup.restore_12)={vdd*12/28} v(xstartup.restore_13)={vdd*13/28} v(xstartup.restore_14)={vdd*14/28} v(xstartup.restore_15)={vdd*15/28}
++ v(xstartup.restore_16)={vdd*16/28} v(xstartup.restore_17)={vdd*17/28} v(xstartup.restore_18)={vdd*18/28} v(xstartup.restore_19)={vdd*19/28} v(xstartup.restore_20)={vdd*20/28}
++ v(xstartup.restore_21)={vdd*21/28} v(xstartup.restore_22)={vdd*22/28} v(xstartup.restore_23)={vdd*23/28} v(xstartup.restore_24)={vdd*24/28} v(xstartup.restore_25)={vdd*25/28}
++ v(xstartup.restore_26)={vdd*26/28} v(xstartup.restore_27)={vdd*27/28}
 
 * rshunt (1 pS from every node) keeps the repeated operating points of the two ac runs from
-* failing on the floating inner nodes of rppd and on the kick node.
+* failing on the floating inner nodes of rppd and on the kick node. KLU failed at the slow
+* corner and -20 C where Sparse converges.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
@@ -50,13 +59,17 @@ if vref_op < 0.5 * nominal
   quit 1
 end
 
+* Each analysis starts from a reset circuit: the operating point that ac repeats fell to the
+* zero state after an earlier one (slow corner, -20 C), and after reset it is found as above.
 * Voltage injection: tv = -v(ota_out)/v(mirror_gate)
+reset
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 1 1g
 let tv = -ac1.v(ota_out) / ac1.v(mirror_gate)
 
 * Current injection: the probe carries the OTA's current, iprobe adds to it toward the mirror
+reset
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1 1g

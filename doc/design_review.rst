@@ -68,8 +68,12 @@ First review
      - A weak-inversion input pair slews mirror_gate at about 0.08 V/us, so start-up at the
        slow corner passed 20 us.
      - serious
-     - Pair in strong inversion (4/20 um devices), mirror_gate slew of at least 0.3 V/us,
-       output leg doubled to 8 uA into a 100 kOhm string.
+     - Pair in strong inversion (4/20 um devices), output leg doubled to 8 uA into a
+       100 kOhm string. The kick slews the mirror's gate-source voltage at 0.70 V/us (startup
+       deck, slow corner, -20 C, range 1, run by hand). The OTA's own slew, tail current over
+       the Miller capacitor, fell to 0.15 V/us when that capacitor grew to 28.8 pF for phase
+       margin; it is below the plan's 0.3 V/us, and start-up still settles in 12.4 us at the
+       slow corner (startup bench).
      - startup bench at the slow corner, -20 C, range 1, with the mirror_gate recovery time
        printed
    * - 7
@@ -133,6 +137,11 @@ Second review
      - serious
      - The release path senses Q1's own current with an npn13G2 unit whose base is node_a,
        in series with an NMOS on bias_n, and a weak restore pull-up recharges kick whenever
-       the sense unit stops conducting.
-     - startup and enable benches at -20 C; startup_skew bench with a 3-sigma imbalance of
-       both signs
+       the sense unit stops conducting. Building it showed two more ways back to zero at
+       -20 C, both fixed: with the pair below its common-mode range the OTA's driver held the
+       mirror off against the kick (a kick chain on pair_a now turns the driver off), and
+       after an overshoot node_b, four times slower than node_a, read as too much current
+       (a 4.8 pF capacitor on node_a). The case held for the plan.
+     - startup and enable benches at -20 C, every corner; the project's own rows skew_stuck,
+       skew_settle and skew_release (startup_skew bench: 3-sigma OTA offset and mirror error
+       into node_b or node_a, by a supply ramp and by an enable edge, -20 C, every corner)

@@ -39,20 +39,22 @@ xrestore_27 restore_26 VSS restore_27 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.0
 xrestore_28 restore_27 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Kick devices, each in series with one gated by EN so that a charged kick does nothing in
-* power-down. The kick pair is two long NMOS in series to cut its leakage at 110 C, which the
-* release row counts, and to limit the pull on mirror_gate to a few uA.
+* power-down. Each kick is two long NMOS in series to cut its leakage at 110 C, which the
+* release row counts: 0.3/2 um on mirror_gate, whose 17 pF must slew, limited to a few uA;
+* 0.15/4 um on the light nodes bias_p and pair_a, a quarter of the leakage (5 nA a chain at
+* ff, 1.32 V and 110 C with 0.3/2 um, where the release row had under 0.1 nA to spare).
 xkick_core_1 mirror_gate kick kick_core_1 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_core_2 kick_core_1 kick kick_core_2 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_core_en kick_core_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_bias_1 bias_p kick kick_bias_1 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_bias_2 kick_bias_1 kick kick_bias_2 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_bias_1 bias_p kick kick_bias_1 VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_bias_2 kick_bias_1 kick kick_bias_2 VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkick_bias_en kick_bias_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Kick on the OTA's diode node. With Q1 off, node_a equals node_b and the OTA's output is
 * set by offset and leakage, which can turn the mirror off against the kick (seen at -20 C).
 * Pulling pair_a down makes the first stage turn the driver off, so the OTA helps the kick.
-xkick_ota_1 pair_a kick kick_ota_1 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_ota_2 kick_ota_1 kick kick_ota_2 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_ota_1 pair_a kick kick_ota_1 VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_ota_2 kick_ota_1 kick kick_ota_2 VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkick_ota_en kick_ota_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Release: one npn13G2 unit beside Q1 copies Q1's current density, so kick falls only once

@@ -1,0 +1,131 @@
+Design notes
+============
+
+Each note is one failure met while building the first cut of reuvref: what was seen, its
+cause and the fix. Figures name the bench, corner and temperature of the ``signoff sim`` run
+that gave them; all are on the schematic (no core is drawn yet). Runs before a fix were made
+on the circuit of that time, and their folders were not kept.
+
+Operating point
+---------------
+
+npn13G2 self-heating stalled the operating point
+   The DC benches stopped in the cold with the thermal nodes of the 121 npn13G2 units at zero
+   current. The units run at 0.2 to 1.8 uA, where self-heating is below 0.01 K, so every unit
+   of the core and the start-up cell's sense unit has ``selft=0``, with the reason beside it in
+   the netlist.
+
+A PWL supply gave a zero-volt operating point to the AC benches
+   The loop and psrr benches ramp the supply with a PWL source, whose value at t = 0 is 0 V, so
+   the first ac analyses linearised a dead circuit. The sources carry ``dc {vdd}`` beside the
+   ramp, and both benches stop with an error unless VREF is over half its nominal value.
+
+Operating points that fell to the zero state
+   The loop bench at the slow corner, -20 C, range 0, and the psrr bench at the slow corner,
+   -20 C, both ranges, found the zero state (VREF 0.2 mV) after gmin and source stepping
+   failed on the floating release node of the start-up cell and the inner nodes of rppd.
+   ``rshunt=1e12`` (1 pS from every node) in loop, psrr and noise, and KLU in loop and psrr,
+   gave the running state (VREF 0.8019 V, and 72.0 degrees of margin at the slow corner, -20 C,
+   range 0, in a run by hand of the loop deck). KLU stays off in the noise bench, because it
+   breaks .noise.
+
+Core ratios
+-----------
+
+R1 from the drift bench
+   The first cut had 45 units of R1. The drift bench at the typical corner, range 1, gave
+   33.1 ppm/C with 45 units, 4.6 ppm/C with 44 and 29.7 ppm/C with 43 (runs by hand of the
+   drift deck with the core typed out at each count, present circuit), so R1 is 44 units, the
+   plan's figure, and one unit moves the drift by about 30 ppm/C as the plan said.
+
+Start-up and enable
+-------------------
+
+Release at an NMOS threshold, before Q1 conducts
+   The plan released kick by an NMOS on node_a. That NMOS conducts from about 0.4 V, where Q1
+   carries under 1 nA and node_a equals node_b at any current, so offset decides the
+   direction (second review, case 1). The release is now an npn13G2 unit whose base is
+   node_a, in series with an NMOS on bias_n, so kick falls only once Q1's own current density
+   flows; a restore pull-up of 28 long PMOS in series (15 to 40 nA) recharges kick whenever
+   the sense unit stops conducting.
+
+Enable at -20 C stuck at 12.9% of nominal
+   enable bench, tt, -20 C, range 1: EN rose after 30 us of power-down and VREF stayed at
+   12.9% with kick held at 1.17 V by the restore. With Q1 off, node_a = node_b = 0.14 V, below
+   the input pair's common-mode range, so the first stage carried no current; pair_b sat at
+   0.48 V, the driver PMOS was on, and it overpowered the kick on mirror_gate (0.84 V). Fix: a
+   third kick chain pulls pair_a, the diode node of the first-stage load, so the load turns on,
+   pair_b rises and the driver turns off; the OTA then helps the kick.
+
+Start-up at -20 C fell back to zero after an overshoot
+   startup bench, tt, -20 C, range 1, with the pair_a kick in: a relaxation cycle of about
+   8 us and a final VREF of 40% of nominal. While the supply ramped, the mirror ran in triode
+   and VREF overshot to 0.89 V; as the OTA cut the currents back, node_b stayed above node_a on
+   the way down (0.547 V against 0.529 V at 8.4 us) and the OTA read 'too much current' until
+   the core was off. Cause: the input pair's gates load node_a and node_b alike, and R2b is
+   four times R2a, so node_b was about four times slower than node_a. Fix: a 4.8 pF cap_cmim
+   on node_a (in the core, as the plan allows: added capacitance goes on node_a), which makes
+   node_a the slower node on a fall. Start-up then settled in 13.7 us and enable in 8.8 us at
+   tt and -20 C.
+
+Start-up cell's current after release at the limit
+   startup bench, fast corner, 110 C, range 1: 0.04994 uA against 0.05 uA. Of it, 14.7 nA was
+   the leakage of three kick chains of 0.3/2 um devices, 28.7 nA the release path (restore and
+   the sense unit's base current). The chains on the light nodes bias_p and pair_a are now
+   0.15/4 um; the chain on mirror_gate keeps 0.3/2 um for its slew.
+
+Loop and supply
+---------------
+
+Phase margin of 11 to 30 degrees
+   loop bench, tt, range 1: 11.1, 18.4 and 30.4 degrees at -20, 27 and 110 C, crossing at
+   570 to 780 kHz, with a 9.6 pF Miller capacitor and a 5 kOhm nulling resistor, below 1/gm of
+   the driver, so its zero was in the right half-plane. The non-dominant pole at mirror_gate
+   (seven 48/6 um mirror units, about 17 pF) is near 1 MHz. Fix: 28.8 pF (12 units of 40/40 um,
+   close to the plan's 27 pF) and about 10 kOhm: 70.8, 73.9 and 78.1 degrees at 350, 300 and
+   220 kHz (loop bench, tt, range 1).
+
+Slew of mirror_gate below the plan's figure
+   With 28.8 pF of Miller capacitance and a 4.4 uA tail at 27 C, the OTA slews mirror_gate at
+   about 0.15 V/us, half the 0.3 V/us of the plan (first review, finding 6). The kick, not the
+   OTA, moves mirror_gate at start: the mirror's gate-source voltage slews at 0.70 V/us
+   (startup deck, slow corner, -20 C, range 1, run by hand), and the startup and enable rows
+   hold at every corner. A slew boost is left for a later revision.
+
+Supply current over the row at 110 C
+   supply bench, tt, range 1: 50.4, 54.2 and 60.8 uA at -20, 27 and 110 C against 60 uA. The
+   bias cell, at 46 kOhm of Rs, ran 1.6 uA a branch at 27 C, not 1 uA, and the OTA's eight
+   sink units follow it. Rs is now 65 kOhm: 43.3, 45.8 and 50.4 uA (supply bench, tt, range 1).
+
+Measurement
+-----------
+
+Noise bench read its check from the wrong plot
+   The rppd noise check took its densities from plots named by count, but after the first
+   ``let`` the vectors lived in another plot, and the run stopped with an error at every
+   temperature. The bench now runs the three noise analyses first and names each plot in one
+   expression.
+
+Supply rejection
+----------------
+
+The psrr row is not met. The 10 kHz end is the worst point at every corner: with the loop at
+300 kHz, its gain at 10 kHz is about 30 dB, and the mirror's open-loop supply sensitivity
+there is set by M3's drain at 0.80 V against M1 and M2 at VEB (finding 3b of the first
+review). The 28.8 pF Miller capacitor lowered the loop gain at 10 kHz and cost about 5 dB at
+tt against the 9.6 pF build (38.2 dB at 27 C then, 32.8 dB now, range 1).
+
+Routes of the plan tried on the mirror earlier in this work, at the slow corner, on the
+circuit of that time (the two figures are those recorded for each route; the run folders
+were not kept, and none was rerun on the present circuit):
+
+- resistors in series with the drains of M1 and M2: 33.3 and 31.9 dB;
+- the mirror in weak inversion with long channels: 37.3 and 34.4 dB;
+- self-cascoded mirror units: 31.6 and 30.6 dB;
+- cascodes with their wells on their sources: 38.0 and 36.1 dB;
+- cascodes on M1 and M2 biased from a replica of string_top: 53.6 dB at DC but 36.5 dB at
+  10 kHz, and no running operating point in the cold.
+
+None reached 40 dB at 10 kHz, so the plain mirror stands, and the row is in signoff/pending
+with its best figure. The route left to try is the plan's last: an OTA whose output follows
+VDD above the loop's bandwidth.
