@@ -74,6 +74,15 @@ alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1 1g
 let ti = -ac2.i(vprobe) / (ac2.i(vprobe) + 1)
+* The operating point of the last ac run, checked as the first one was
+let m3_ua = 1e6*@n.xmirror.xm3_1.nsg13_lv_pmos[ids]
+print m3_ua
+if m3_ua > 1
+  echo "ac operating point is the running state"
+else
+  echo "error: the ac operating point is not the running state"
+  quit 1
+end
 
 * Middlebrook's combination of the two
 setplot ac2

@@ -31,6 +31,9 @@ rnominal nominal 0 1meg
 + v(xdut.xstartup.restore_21)={vdd*21/28} v(xdut.xstartup.restore_22)={vdd*22/28} v(xdut.xstartup.restore_23)={vdd*23/28} v(xdut.xstartup.restore_24)={vdd*24/28} v(xdut.xstartup.restore_25)={vdd*25/28}
 + v(xdut.xstartup.restore_26)={vdd*26/28} v(xdut.xstartup.restore_27)={vdd*27/28}
 
+* rshunt (1 pS from every node), as in the other operating-point benches
+.option rshunt=1e12
+
 .control
 op
 let vref_v = v(vref)

@@ -50,6 +50,15 @@ end
 * ac repeats the operating point; from a reset circuit it is found as above
 reset
 ac dec 20 0.1 10k
+* and is checked again: a dead mirror would reject the supply perfectly
+let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
+print m3_ua
+if m3_ua > 1
+  echo "ac operating point is the running state"
+else
+  echo "error: the ac operating point is not the running state"
+  quit 1
+end
 let rejection = db(v(vdd) / v(vref))
 meas ac worst_db min rejection
 let dc_db = rejection[0]

@@ -1,0 +1,73 @@
+# reuvref
+
+reuvref is a sub-1 V current-mode (Banba) bandgap reference for the 1.2 V core rail of IHP
+SG13G2. It gives VREF of 0.50 V (RANGE low) or 0.80 V (RANGE high) into 5 pF and the gate of
+the next error amplifier, untrimmed, so that one hard macro serves every processor tile
+without fuses. Its main figure is untrimmed accuracy, and matching sets every size: the
+bipolar core is 81 npn13G2 units (9 for Q1, 72 for Q2) inside a ring of dummies, the
+resistors are identical rppd units, and the OTA's input pair is a cross-coupled quad.
+
+This is the first cut: every block is transistors on the kit, simulated as a whole circuit
+at every corner. The core is not drawn yet, so every figure below is on the schematic.
+
+## Block diagram
+
+```
+ VDD ──┬────────────────┬──────────────────────┬───────────────────┬──────────────┐
+       │          reuvref_mirror (gate mirror_gate, 48/6 um PMOS units)        │
+       │        M1: 4 units      M2: 1 unit      M3: 2 units                    │
+       │          │ node_a         │ node_b        │ string_top                 │
+  reuvref_bias    │                │               │                  reuvref_startup
+  (bias_n,        reuvref_core: Q1 (9 npn13G2) on node_a, R1 + Q2 (72) and R2b   │
+   bias_p)        on node_b, R2a on node_a, R3 string (tap 45 of 72 units),      │
+       │          input pair quad, node_a lag capacitor                         │
+       ▼                 │ pair_a, pair_b, tail        │ string_top, string_tap   │
+  reuvref_ota ◄──────────┘                             ▼                          │
+  (two-stage Miller, output = mirror_gate)       reuvref_select ──► VREF (5 pF + gate)
+       ▲                                                                        │
+  kick on mirror_gate, bias_p and pair_a ◄── released by Q1's current and bias_n ┘
+  EN, RANGE ──► reuvref_control (en_p, en_n, range_p, range_n)
+```
+
+Each block is one hand-written SPICE subcircuit in spice/, except reuvref_core.spice, which
+spice/make_core.py types out (its arrays are regular). spice/reuvref.spice is the top level
+with pins VDD VSS EN RANGE VREF.
+
+## Results
+
+Figures of the first cut, schematic, from `signoff run signoff/reuvref.toml` on the commit
+that holds this README (run of 2026-12-24, report in build/signoff/reuvref/report.json).
+Corners: tt (1.2 V), slow (ss, 1.08 V, wcs passives and HBT) and fast (ff, 1.32 V, bcs);
+rows over temperature at -20, 27 and 110 C at each corner, both ranges.
+
+RESULTS_TABLE
+
+Rows not met stand in signoff/pending, which CI prints, each with its best figure and reason.
+
+## What it needs
+
+- ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
+- `signoff`, the machine's sign-off command: it runs the benches at every corner and holds
+  each figure to the specification's limits in signoff/reuvref.limits.toml. Its last line is
+  the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  failed is on the pending list; that is where this first cut stands.
+- python3 and GNU make.
+
+## Use
+
+    make          # the whole circuit at the typical corner: VREF at both ranges, supply current
+    make test     # the generator check, the project's short tests and `signoff run`, whole
+    make clean
+
+`signoff sim signoff/reuvref.toml BENCH --corner tt` runs one bench at one corner.
+.ci/run installs what the build uses and calls `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file, the top level, and the core's generator |
+| benches/ | ngspice decks, one for each bench the specification's rows name, and startup_skew |
+| signoff/ | reuvref.toml (configuration), reuvref.limits.toml (the locked limits), pending |
+| tests/ | short tests of the core generator |
+| doc/ | design_review.rst (review findings and their fixes), design_notes.rst (failures met while building, with cause and fix) |
