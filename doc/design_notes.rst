@@ -24,10 +24,16 @@ Operating points that fell to the zero state
    The loop bench at the slow corner, -20 C, range 0, and the psrr bench at the slow corner,
    -20 C, both ranges, found the zero state (VREF 0.2 mV) after gmin and source stepping
    failed on the floating release node of the start-up cell and the inner nodes of rppd.
-   ``rshunt=1e12`` (1 pS from every node) in loop, psrr and noise, and KLU in loop and psrr,
-   gave the running state (VREF 0.8019 V, and 72.0 degrees of margin at the slow corner, -20 C,
-   range 0, in a run by hand of the loop deck). KLU stays off in the noise bench, because it
-   breaks .noise.
+   ``rshunt=1e12`` (1 pS from every node) in loop, psrr, noise and mismatch gave the running
+   state at first (VREF 0.8019 V, and 72.0 degrees of margin at the slow corner, -20 C,
+   range 0, in a run by hand of the loop deck), with KLU in loop and psrr. KLU later failed
+   at the slow corner and -20 C where Sparse converges, and it breaks .noise, so it is off in
+   every bench. What holds now: ``.nodeset`` on the running state (the core, the OTA and the
+   start-up cell's 28-PMOS restore stack at VDD k/28), an ``op`` that stops the bench with an
+   error unless VREF is over half its nominal value, and ``reset`` before each ac or noise
+   analysis, because the second ac of a deck started from the first one's state and found the
+   zero state at some temperatures. loop and psrr also stop with an error unless M3 still
+   carries over 1 uA after the ac runs.
 
 Core ratios
 -----------

@@ -35,12 +35,34 @@ with pins VDD VSS EN RANGE VREF.
 
 ## Results
 
-Figures of the first cut, schematic, from `signoff run signoff/reuvref.toml` on the commit
-that holds this README (run of 2026-12-24, report in build/signoff/reuvref/report.json).
+Figures of the first cut, schematic, from one `signoff run signoff/reuvref.toml` of 2026-12-24 on
+commit 2ea4648 (the circuit and benches are unchanged since; the verdict was SIGNOFF OPEN once
+the pending list was brought up to date). A run writes its report to
+build/signoff/reuvref/report.json.
 Corners: tt (1.2 V), slow (ss, 1.08 V, wcs passives and HBT) and fast (ff, 1.32 V, bcs);
 rows over temperature at -20, 27 and 110 C at each corner, both ranges.
 
-RESULTS_TABLE
+| Row | Limit | Worst (where) | Range of values | Status |
+|---|---|---|---|---|
+| VREF error, typical corner | -1 to 1 % | -0.022 % (tt, range 1) | -0.022 to -0.016 % | met |
+| VREF error over -20 to 110 C, all corners | -3 to 3 % | 0.343 % (slow, range 0, 110 C) | -0.261 to 0.343 % | met |
+| drift, box method, each range | at most 50 ppm/C | 7.89 ppm/C (slow, range 0) | 4.27 to 7.89 ppm/C | met |
+| drift at the typical corner (stretch) | at most 25 ppm/C | 5.50 ppm/C (tt, range 1) | 5.09 to 5.50 ppm/C | met |
+| 3-sigma spread, 40 mismatch samples, 27 C | at most 3 % | 2.02 % (tt, range 1) | -2.23 to 2.02 % | met |
+| supply rejection, DC to 10 kHz | at least 40 dB | 26.7 dB (slow, range 1, 110 C) | 26.7 to 41.5 dB | missed, pending |
+| phase margin of the core loop | at least 55 deg | 67.3 deg (fast, range 0, -20 C) | 67.3 to 79.4 deg | met |
+| settling after a 10 us supply ramp | at most 20 us | 12.35 us (slow, range 1, 110 C) | 10.5 to 12.35 us | met |
+| final VREF after the ramp | 97 to 103 % | 100.34 % (slow, range 0, 110 C) | 99.74 to 100.34 % | met |
+| OTA bias current 20 us into the ramp | at least 0.2 uA | 1.44 uA (slow, range 0, -20 C) | 1.44 to 3.34 uA | met |
+| start-up cell current after release | at most 0.05 uA | 0.048 uA (fast, range 1, 110 C) | 0.017 to 0.048 uA | met |
+| settling after the enable edge | at most 20 us | 5.8 us (slow, range 1, -20 C) | 4.0 to 5.8 us | met |
+| final VREF after the enable edge | 97 to 103 % | 100.34 % (slow, range 0, 110 C) | 99.74 to 100.34 % | met |
+| supply current | at most 60 uA | 50.3 uA (tt, range 0, 110 C) | 43.3 to 50.3 uA | met |
+| model against transistors | at most 3 mV | not measured | | model not built, pending |
+| output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 249 uVrms (slow, range 1, 110 C) | 107 to 249 uVrms | missed, pending |
+| own row: final VREF, 3-sigma imbalance, -20 C | 97 to 103 % | 97.59 % (fast, enable edge, skew to node_b) | 97.59 to 100.66 % | met |
+| own row: settling, 3-sigma imbalance, -20 C | at most 20 us | 11.45 us (slow, ramp, skew to node_b) | 4.7 to 11.45 us | met |
+| own row: start-up cell current, 3-sigma imbalance | at most 0.05 uA | 0.039 uA (fast, enable edge, skew to node_a) | 0.017 to 0.039 uA | met |
 
 Rows not met stand in signoff/pending, which CI prints, each with its best figure and reason.
 
