@@ -4,8 +4,11 @@ CONFIG := signoff/reuvref.toml
 SIGNOFF := signoff
 PYTHON := python3
 JOBS := $(shell nproc)
+# a failing simulation must fail the target even through the filter of its output
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists typical test signoff unit check-core clean
+.PHONY: all netlists typical test signoff pending unit check-core clean
 
 all: typical
 
@@ -27,7 +30,12 @@ unit: check-core
 check-core:
 	$(PYTHON) spice/make_core.py --check
 
-signoff: netlists
+# The open items: every row not met yet and every cell or fault not built yet
+pending:
+	@echo "signoff/pending: open items"
+	@cat signoff/pending
+
+signoff: netlists pending
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
