@@ -35,9 +35,9 @@ with pins VDD VSS EN RANGE VREF.
 
 ## Results
 
-Figures of the first cut, schematic, from one `signoff run signoff/reuvref.toml` of 2026-12-24 on
-commit 2ea4648 (the circuit and benches are unchanged since; the verdict was SIGNOFF OPEN once
-the pending list was brought up to date). A run writes its report to
+Figures of the first cut, schematic, from the `signoff run signoff/reuvref.toml` of
+2026-12-24 on commit 1aab512 (verdict SIGNOFF OPEN: every failure is on the pending list; the
+circuit and benches are unchanged since). A run writes its report to
 build/signoff/reuvref/report.json.
 Corners: tt (1.2 V), slow (ss, 1.08 V, wcs passives and HBT) and fast (ff, 1.32 V, bcs);
 rows over temperature at -20, 27 and 110 C at each corner, both ranges.
