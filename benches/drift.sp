@@ -14,10 +14,7 @@ xdut vdd 0 en range vref reuvref
 xload vref 0 reuvref_load
 
 * Running state for the first point; the sweep then follows it
-.nodeset v(xdut.node_a)=0.655 v(xdut.node_b)=0.655 v(xdut.mirror_gate)={vdd-0.437}
-+ v(xdut.bias_n)=0.311 v(xdut.bias_p)={vdd-0.45} v(xdut.string_top)=0.8 v(xdut.xcore.q2_base)=0.567
-+ v(xdut.pair_a)={vdd-0.447} v(xdut.pair_b)={vdd-0.447} v(xdut.xota.miller)={vdd-0.447}
-+ v(xdut.tail)=0.237 v(xdut.xstartup.kick)=0.016
+.include running_state.spice
 
 * 14 points, 10 C apart
 .dc temp -20 110 10

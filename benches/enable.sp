@@ -1,4 +1,5 @@
 * enable: power-down state and VREF settling after EN rises, supply steady
+.include reuvref_probed.spice
 .include load.spice
 .param vdd=1.2 range=1
 .csparam nominal={0.5 + 0.3*range}
@@ -13,22 +14,16 @@ ren en_drive en 1k
 vrange range_drive 0 {vdd*range}
 rrange range_drive range 1k
 
-* Top level wired here for the start-up cell's ammeter at its ground pin
+* The top level with probe points, for the start-up cell's ammeter at its ground pin
 vstartup_ground startup_ground 0 0
-xcontrol vdd 0 en range en_p en_n range_p range_n reuvref_control
-xbias vdd 0 en_p en_n bias_n bias_p reuvref_bias
-xstartup vdd startup_ground en_p node_a bias_n mirror_gate bias_p pair_a reuvref_startup
-xmirror vdd mirror_gate node_a node_b string_top en_p reuvref_mirror
-xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
-xota vdd 0 pair_a pair_b tail bias_n mirror_gate reuvref_ota
-xselect vdd 0 range_p range_n string_top string_tap vref reuvref_select
+xdut vdd 0 en range vref vdd vdd startup_ground reuvref_probed
 xload vref 0 reuvref_load
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(vref) v(mirror_gate) v(xstartup.kick) i(vsupply) i(vstartup_ground)
+save v(vref) v(xdut.mirror_gate) v(xdut.xstartup.kick) i(vsupply) i(vstartup_ground)
 tran 50n 90u
 linearize
 let stop = 90u
@@ -40,7 +35,7 @@ let final = mean(v(vref) * tail) / mean(tail)
 let off = (time ge (edge - 10u)) * (time le (edge - 0.5u))
 let off_vref_mv = 1e3 * vecmax(abs(v(vref)) * off)
 let off_idd_ua = -1e6 * mean(i(vsupply) * off) / mean(off)
-let off_kick = mean(v(xstartup.kick) * off) / mean(off)
+let off_kick = mean(v(xdut.xstartup.kick) * off) / mean(off)
 
 * Settling is counted from the edge. A run whose final value is far from nominal
 * never settled, so it gets the whole run after the edge.
@@ -51,12 +46,12 @@ if abs(final - nominal) > 0.1 * nominal
 end
 let final_pct = 100 * final / nominal
 
-let gate_final = mean(v(mirror_gate) * tail) / mean(tail)
+let gate_final = mean(v(xdut.mirror_gate) * tail) / mean(tail)
 let gate_band = 0.01 * gate_final
 if gate_band < 10m
   let gate_band = 10m
 end
-let gate_outside = abs(v(mirror_gate) - gate_final) gt gate_band
+let gate_outside = abs(v(xdut.mirror_gate) - gate_final) gt gate_band
 let gate_settle_us = 1e6 * (vecmax(time * gate_outside) - edge)
 
 let release_ua = 1e6 * mean(i(vstartup_ground) * tail) / mean(tail)

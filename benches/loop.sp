@@ -1,4 +1,5 @@
 * loop: phase margin of the core loop at mirror_gate, Tian's two-injection method
+.include reuvref_probed.spice
 .include load.spice
 .param vdd=1.2 range=1
 .csparam nominal={0.5 + 0.3*range}
@@ -12,32 +13,11 @@ ren en_drive en 1k
 vrange range_drive 0 {vdd*range}
 rrange range_drive range 1k
 
-* Top level as in spice/reuvref.spice, except that the OTA drives ota_out
-xcontrol vdd 0 en range en_p en_n range_p range_n reuvref_control
-xbias vdd 0 en_p en_n bias_n bias_p reuvref_bias
-xstartup vdd 0 en_p node_a bias_n mirror_gate bias_p pair_a reuvref_startup
-xmirror vdd mirror_gate node_a node_b string_top en_p reuvref_mirror
-xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
-xota vdd 0 pair_a pair_b tail bias_n ota_out reuvref_ota
-xselect vdd 0 range_p range_n string_top string_tap vref reuvref_select
+* The top level with probe points; its vprobe and iprobe break the loop at mirror_gate
+xdut vdd 0 en range vref vdd vdd 0 reuvref_probed
 xload vref 0 reuvref_load
 
-* Loop break: series voltage probe from ota_out to mirror_gate, shunt current probe into mirror_gate
-vprobe ota_out mirror_gate dc 0 ac 0
-iprobe 0 mirror_gate dc 0 ac 0
-
-* The restore stack's 27 inner nodes share VDD evenly; without these values Newton failed on
-* them at the slow corner and -20 C.
-.nodeset v(node_a)=0.655 v(node_b)=0.655 v(mirror_gate)={vdd-0.437} v(ota_out)={vdd-0.437}
-+ v(bias_n)=0.311 v(bias_p)={vdd-0.45} v(string_top)=0.8 v(xcore.q2_base)=0.567
-+ v(pair_a)={vdd-0.447} v(pair_b)={vdd-0.447} v(xota.miller)={vdd-0.447}
-+ v(tail)=0.237 v(xstartup.kick)=0.016
-+ v(xstartup.restore_1)={vdd*1/28} v(xstartup.restore_2)={vdd*2/28} v(xstartup.restore_3)={vdd*3/28} v(xstartup.restore_4)={vdd*4/28} v(xstartup.restore_5)={vdd*5/28}
-+ v(xstartup.restore_6)={vdd*6/28} v(xstartup.restore_7)={vdd*7/28} v(xstartup.restore_8)={vdd*8/28} v(xstartup.restore_9)={vdd*9/28} v(xstartup.restore_10)={vdd*10/28}
-+ v(xstartup.restore_11)={vdd*11/28} v(xstartup.restore_12)={vdd*12/28} v(xstartup.restore_13)={vdd*13/28} v(xstartup.restore_14)={vdd*14/28} v(xstartup.restore_15)={vdd*15/28}
-+ v(xstartup.restore_16)={vdd*16/28} v(xstartup.restore_17)={vdd*17/28} v(xstartup.restore_18)={vdd*18/28} v(xstartup.restore_19)={vdd*19/28} v(xstartup.restore_20)={vdd*20/28}
-+ v(xstartup.restore_21)={vdd*21/28} v(xstartup.restore_22)={vdd*22/28} v(xstartup.restore_23)={vdd*23/28} v(xstartup.restore_24)={vdd*24/28} v(xstartup.restore_25)={vdd*25/28}
-+ v(xstartup.restore_26)={vdd*26/28} v(xstartup.restore_27)={vdd*27/28}
+.include running_state.spice
 
 * rshunt (1 pS from every node) keeps the repeated operating points of the two ac runs from
 * failing on the floating inner nodes of rppd and on the kick node. KLU failed at the slow
@@ -46,7 +26,7 @@ iprobe 0 mirror_gate dc 0 ac 0
 
 .control
 set num_threads=1
-save v(ota_out) v(mirror_gate) i(vprobe) v(vref)
+save v(xdut.ota_out) v(xdut.mirror_gate) i(v.xdut.vprobe) v(vref)
 * The running state is chosen by .nodeset (values near the typical operating point) and
 * checked below; from all zeros Newton failed at some temperatures.
 let vref_op = 0
@@ -61,21 +41,21 @@ end
 
 * Each analysis starts from a reset circuit: the operating point that ac repeats fell to the
 * zero state after an earlier one (slow corner, -20 C), and after reset it is found as above.
-* Voltage injection: tv = -v(ota_out)/v(mirror_gate)
+* Voltage injection: tv = -v(xdut.ota_out)/v(xdut.mirror_gate)
 reset
-alter vprobe acmag=1
-alter iprobe acmag=0
+alter v.xdut.vprobe acmag=1
+alter i.xdut.iprobe acmag=0
 ac dec 40 1 1g
-let tv = -ac1.v(ota_out) / ac1.v(mirror_gate)
+let tv = -ac1.v(xdut.ota_out) / ac1.v(xdut.mirror_gate)
 
 * Current injection: the probe carries the OTA's current, iprobe adds to it toward the mirror
 reset
-alter vprobe acmag=0
-alter iprobe acmag=1
+alter v.xdut.vprobe acmag=0
+alter i.xdut.iprobe acmag=1
 ac dec 40 1 1g
-let ti = -ac2.i(vprobe) / (ac2.i(vprobe) + 1)
+let ti = -ac2.i(v.xdut.vprobe) / (ac2.i(v.xdut.vprobe) + 1)
 * The operating point of the last ac run, checked as the first one was
-let m3_ua = 1e6*@n.xmirror.xm3_1.nsg13_lv_pmos[ids]
+let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
 print m3_ua
 if m3_ua > 1
   echo "ac operating point is the running state"

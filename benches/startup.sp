@@ -1,4 +1,5 @@
 * startup: VREF settling, bias-cell current and start-up release after a 10 us supply ramp
+.include reuvref_probed.spice
 .include load.spice
 .param vdd=1.2 range=1
 .csparam nominal={0.5 + 0.3*range}
@@ -11,26 +12,20 @@ ren en_drive en 1k
 vrange range_drive 0 {vdd*range}
 rrange range_drive range 1k
 
-* Top level wired here so that the bias and start-up cells get their own ammeters.
+* The top level with probe points, so that the bias and start-up cells get their own ammeters.
 * The start-up cell is also measured at its ground pin, because a kick left on draws
 * its current from mirror_gate and bias_p, not from the cell's own supply pin.
 vbias_supply vdd bias_supply 0
 vstartup_supply vdd startup_supply 0
 vstartup_ground startup_ground 0 0
-xcontrol vdd 0 en range en_p en_n range_p range_n reuvref_control
-xbias bias_supply 0 en_p en_n bias_n bias_p reuvref_bias
-xstartup startup_supply startup_ground en_p node_a bias_n mirror_gate bias_p pair_a reuvref_startup
-xmirror vdd mirror_gate node_a node_b string_top en_p reuvref_mirror
-xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
-xota vdd 0 pair_a pair_b tail bias_n mirror_gate reuvref_ota
-xselect vdd 0 range_p range_n string_top string_tap vref reuvref_select
+xdut vdd 0 en range vref bias_supply startup_supply startup_ground reuvref_probed
 xload vref 0 reuvref_load
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(vref) v(mirror_gate) v(xstartup.kick) i(vbias_supply) i(vstartup_supply) i(vstartup_ground)
+save v(vref) v(xdut.mirror_gate) v(xdut.xstartup.kick) i(vbias_supply) i(vstartup_supply) i(vstartup_ground)
 tran 50n 60u
 linearize
 let step = 50n
@@ -38,7 +33,7 @@ let stop = 60u
 let last = length(time) - 1
 let tail = time ge (stop - 5u)
 let final = mean(v(vref) * tail) / mean(tail)
-let gate_final = mean(v(mirror_gate) * tail) / mean(tail)
+let gate_final = mean(v(xdut.mirror_gate) * tail) / mean(tail)
 
 * Settling is the last sample outside the band. A run whose final value is far from
 * nominal never settled, so it gets the whole run.
@@ -53,13 +48,13 @@ let gate_band = 0.01 * gate_final
 if gate_band < 10m
   let gate_band = 10m
 end
-let gate_outside = abs(v(mirror_gate) - gate_final) gt gate_band
+let gate_outside = abs(v(xdut.mirror_gate) - gate_final) gt gate_band
 let gate_settle_us = 1e6 * vecmax(time * gate_outside)
 
 let bias_ua = 1e6 * i(vbias_supply)[floor(20u / step)]
 let release_ua = 1e6 * mean(i(vstartup_ground) * tail) / mean(tail)
 let release_supply_ua = 1e6 * mean(i(vstartup_supply) * tail) / mean(tail)
-let kick_final = v(xstartup.kick)[last]
+let kick_final = v(xdut.xstartup.kick)[last]
 
 print settle_us final_pct bias_ua release_ua release_supply_ua gate_settle_us kick_final
 .endc

@@ -1,4 +1,5 @@
 * startup_skew: start-up and enable with a 3-sigma imbalance between node_a and node_b
+.include reuvref_probed.spice
 .include load.spice
 .param vdd=1.08 range=1
 .param skew=1 mode=0
@@ -15,13 +16,7 @@ vrange range_drive 0 {vdd*range}
 rrange range_drive range 1k
 
 vstartup_ground startup_ground 0 0
-xcontrol vdd 0 en range en_p en_n range_p range_n reuvref_control
-xbias vdd 0 en_p en_n bias_n bias_p reuvref_bias
-xstartup vdd startup_ground en_p node_a bias_n mirror_gate bias_p pair_a reuvref_startup
-xmirror vdd mirror_gate node_a node_b string_top en_p reuvref_mirror
-xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
-xota vdd 0 pair_a pair_b tail bias_n mirror_gate reuvref_ota
-xselect vdd 0 range_p range_n string_top string_tap vref reuvref_select
+xdut vdd 0 en range vref vdd vdd startup_ground reuvref_probed
 xload vref 0 reuvref_load
 
 * Imbalance, outside the product cells. 3-sigma OTA offset (1.5 mV, about 0.4% of node_b
@@ -29,16 +24,16 @@ xload vref 0 reuvref_load
 * skew = 1 it goes into node_b (1.1% of M2, the sign that pushes the core to zero), with
 * skew = -1 into node_a (4.4% of M2, so the same fraction of M1's current).
 * Both devices are always there; the one not chosen has its gate held at VDD.
-bskew_b skew_gate_b 0 v = {skew} > 0 ? v(mirror_gate) : v(vdd)
-bskew_a skew_gate_a 0 v = {skew} < 0 ? v(mirror_gate) : v(vdd)
-xskew_b node_b skew_gate_b vdd vdd sg13_lv_pmos w=0.53u l=6u ng=1 as=0.18p ad=0.18p ps=1.74u pd=1.74u
-xskew_a node_a skew_gate_a vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+bskew_b skew_gate_b 0 v = {skew} > 0 ? v(xdut.mirror_gate) : v(vdd)
+bskew_a skew_gate_a 0 v = {skew} < 0 ? v(xdut.mirror_gate) : v(vdd)
+xskew_b xdut.node_b skew_gate_b vdd vdd sg13_lv_pmos w=0.53u l=6u ng=1 as=0.18p ad=0.18p ps=1.74u pd=1.74u
+xskew_a xdut.node_a skew_gate_a vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(vref) v(mirror_gate) v(xstartup.kick) i(vstartup_ground)
+save v(vref) v(xdut.mirror_gate) v(xdut.xstartup.kick) i(vstartup_ground)
 tran 50n 90u
 linearize
 let stop = 90u
@@ -56,7 +51,7 @@ let skew_release_ua = 1e6 * mean(i(vstartup_ground) * tail) / mean(tail)
 
 * Kick events after the edge: the first release (kick below 0.1 V), and each restore
 * (kick back above 0.3 V after a release), with the longest release-to-restore time
-let kick = v(xstartup.kick)
+let kick = v(xdut.xstartup.kick)
 let released = 0
 let skew_first_release_us = -1
 let skew_restores = 0

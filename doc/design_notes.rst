@@ -11,9 +11,10 @@ Operating point
 
 npn13G2 self-heating stalled the operating point
    The DC benches stopped in the cold with the thermal nodes of the 121 npn13G2 units at zero
-   current. The units run at 0.2 to 1.8 uA, where self-heating is below 0.01 K, so every unit
-   of the core and the start-up cell's sense unit has ``selft=0``, with the reason beside it in
-   the netlist.
+   current. The units carry at most a few microamperes each (branch A's whole current, four
+   mirror units of 4.1 uA in the loop bench at tt and 27 C, splits between R2a and Q1's nine
+   units), too little to heat them, so every unit of the core and the start-up cell's sense
+   unit has ``selft=0``, with the reason beside it in the netlist.
 
 A PWL supply gave a zero-volt operating point to the AC benches
    The loop and psrr benches ramp the supply with a PWL source, whose value at t = 0 is 0 V, so
@@ -115,11 +116,14 @@ Noise bench read its check from the wrong plot
 Supply rejection
 ----------------
 
-The psrr row is not met. The 10 kHz end is the worst point at every corner: with the loop at
-300 kHz, its gain at 10 kHz is about 30 dB, and the mirror's open-loop supply sensitivity
-there is set by M3's drain at 0.80 V against M1 and M2 at VEB (finding 3b of the first
-review). The 28.8 pF Miller capacitor lowered the loop gain at 10 kHz and cost about 5 dB at
-tt against the 9.6 pF build (38.2 dB at 27 C then, 32.8 dB now, range 1).
+The psrr row is not met: 26.7 to 41.5 dB, with 31.1 to 50.8 dB at DC, in the signoff run of
+2026-12-24 on commit 1aab512. The 10 kHz end is the worst point at every corner, range and
+temperature of that run: with the loop at 300 kHz, its gain at 10 kHz is about 30 dB, and
+the mirror's open-loop supply sensitivity there is set by M3's drain at 0.80 V against M1
+and M2 at VEB (finding 3b of the first review). The 28.8 pF Miller capacitor lowered the
+loop gain at 10 kHz and cost about 5 dB at tt against the 9.6 pF build (psrr bench, tt,
+27 C, range 1: 38.2 dB with 9.6 pF in a run before the change, whose folder was not kept; 32.8 dB in the
+signoff run named above).
 
 Routes of the plan tried on the mirror earlier in this work, at the slow corner, on the
 circuit of that time (the two figures are those recorded for each route; the run folders

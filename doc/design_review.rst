@@ -72,8 +72,9 @@ First review
        100 kOhm string. The kick slews the mirror's gate-source voltage at 0.70 V/us (startup
        deck, slow corner, -20 C, range 1, run by hand). The OTA's own slew, tail current over
        the Miller capacitor, fell to 0.15 V/us when that capacitor grew to 28.8 pF for phase
-       margin; it is below the plan's 0.3 V/us, and start-up still settles in 12.4 us at the
-       slow corner (startup bench).
+       margin; it is below the plan's 0.3 V/us (listed in signoff/pending), and start-up
+       still settles in 12.35 us at the slow corner (startup bench, signoff run of
+       2026-12-24 on commit 1aab512).
      - startup bench at the slow corner, -20 C, range 1, with the mirror_gate recovery time
        printed
    * - 7

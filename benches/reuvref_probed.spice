@@ -1,0 +1,19 @@
+* reuvref_probed: the top level of spice/reuvref.spice with probe points, for the benches that
+* measure inside it (loop, startup, enable, startup_skew). Same cells and nets, except:
+* - the OTA drives ota_out, joined to mirror_gate by vprobe (0 V) with iprobe (0 A) into
+*   mirror_gate: a short in every bench, and Tian's two injections in the loop bench, which
+*   sets their ac magnitudes;
+* - the bias cell's supply and the start-up cell's supply and ground are pins, for ammeters.
+* tests/test_benches.py holds it to the product's top level.
+
+.subckt reuvref_probed VDD VSS EN RANGE VREF bias_supply startup_supply startup_ground
+xcontrol VDD VSS EN RANGE en_p en_n range_p range_n reuvref_control
+xbias bias_supply VSS en_p en_n bias_n bias_p reuvref_bias
+xstartup startup_supply startup_ground en_p node_a bias_n mirror_gate bias_p pair_a reuvref_startup
+xmirror VDD mirror_gate node_a node_b string_top en_p reuvref_mirror
+xcore node_a node_b string_top string_tap pair_a pair_b tail VSS reuvref_core
+xota VDD VSS pair_a pair_b tail bias_n ota_out reuvref_ota
+xselect VDD VSS range_p range_n string_top string_tap VREF reuvref_select
+vprobe ota_out mirror_gate dc 0 ac 0
+iprobe VSS mirror_gate dc 0 ac 0
+.ends reuvref_probed

@@ -36,8 +36,10 @@ with pins VDD VSS EN RANGE VREF.
 ## Results
 
 Figures of the first cut, schematic, from the `signoff run signoff/reuvref.toml` of
-2026-12-24 on commit 1aab512 (verdict SIGNOFF OPEN: every failure is on the pending list; the
-circuit and benches are unchanged since). A run writes its report to
+2026-12-24 on commit 1aab512 (verdict SIGNOFF OPEN: every failure is on the pending list).
+The circuit is unchanged since; the benches now share one top level with probe points and
+one set of operating-point start values, and the `signoff run` that .ci/run made on a clean
+clone of the commit holding this table gave the same figures. A run writes its report to
 build/signoff/reuvref/report.json.
 Corners: tt (1.2 V), slow (ss, 1.08 V, wcs passives and HBT) and fast (ff, 1.32 V, bcs);
 rows over temperature at -20, 27 and 110 C at each corner, both ranges.
@@ -89,7 +91,7 @@ Rows not met stand in signoff/pending, which CI prints, each with its best figur
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, the top level, and the core's generator |
-| benches/ | ngspice decks, one for each bench the specification's rows name, and startup_skew |
+| benches/ | ngspice decks, one for each bench the specification's rows name, and startup_skew; load.spice (the next stage on VREF), reuvref_probed.spice (the top level with probe points for loop, startup, enable and startup_skew), running_state.spice (the operating-point start values) |
 | signoff/ | reuvref.toml (configuration), reuvref.limits.toml (the locked limits), pending |
-| tests/ | short tests of the core generator |
+| tests/ | short tests of the core generator, and of the benches' shared netlists against the product's |
 | doc/ | design_review.rst (review findings and their fixes), design_notes.rst (failures met while building, with cause and fix) |
