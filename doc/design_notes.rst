@@ -34,7 +34,11 @@ Operating points that fell to the zero state
    error unless VREF is over half its nominal value, and ``reset`` before each ac or noise
    analysis, because the second ac of a deck started from the first one's state and found the
    zero state at some temperatures. loop and psrr also stop with an error unless M3 still
-   carries over 1 uA after the ac runs.
+   carries over 1 uA after the ac runs. When the benches came to share one set of start
+   values, the loop bench's OTA output (a net of its probed top level only) lost its own, and
+   the loop bench found the zero state again at the slow corner, -20 C, range 0 (the
+   ``signoff run`` of .ci/run on a clean clone of commit 9850e60). The loop bench gives that
+   net the start value of mirror_gate again.
 
 Core ratios
 -----------

@@ -39,7 +39,7 @@ Figures of the first cut, schematic, from the `signoff run signoff/reuvref.toml`
 2026-12-24 on commit 1aab512 (verdict SIGNOFF OPEN: every failure is on the pending list).
 The circuit is unchanged since; the benches now share one top level with probe points and
 one set of operating-point start values, and the `signoff run` that .ci/run made on a clean
-clone of the commit holding this table gave the same figures. A run writes its report to
+clone of the commit holding this table gave the same figures to the precision of the table. A run writes its report to
 build/signoff/reuvref/report.json.
 Corners: tt (1.2 V), slow (ss, 1.08 V, wcs passives and HBT) and fast (ff, 1.32 V, bcs);
 rows over temperature at -20, 27 and 110 C at each corner, both ranges.
