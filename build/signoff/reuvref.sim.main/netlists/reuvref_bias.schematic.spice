@@ -1,15 +1,0 @@
-* reuvref_bias
-.subckt reuvref_bias VDD VSS en_p en_n bias_n bias_p
-xtop_n bias_n bias_p VDD VDD sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtop_p bias_p bias_p VDD VDD sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xdiode bias_n bias_n VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwide_1 bias_p bias_n degen VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwide_2 bias_p bias_n degen VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwide_3 bias_p bias_n degen VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwide_4 bias_p bias_n degen VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrs degen VSS VSS rppd w=1u l=175u
-xoff_p bias_p en_p VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff_n bias_n en_n VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwire_n bias_n VSS cparasitic c=30f
-xwire_p bias_p VSS cparasitic c=20f
-.ends reuvref_bias
