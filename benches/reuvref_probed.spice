@@ -14,6 +14,15 @@ xmirror VDD mirror_gate node_a node_b string_top en_p reuvref_mirror
 xcore node_a node_b string_top string_tap pair_a pair_b tail VSS reuvref_core
 xota VDD VSS pair_a pair_b tail bias_n ota_out reuvref_ota
 xselect VDD VSS range_p range_n string_top string_tap VREF reuvref_select
+
+* Wire loads of the nets that run between the core and the other blocks. The drawn core's
+* extraction gives only what lies inside it, so these stay here; node_b stays light so that
+* the loop's negative path keeps its lead.
+xwire_node_a node_a VSS cparasitic c=60f
+xwire_node_b node_b VSS cparasitic c=25f
+xwire_string_top string_top VSS cparasitic c=40f
+xwire_string_tap string_tap VSS cparasitic c=30f
+xwire_tail tail VSS cparasitic c=10f
 vprobe ota_out mirror_gate dc 0 ac 0
 iprobe VSS mirror_gate dc 0 ac 0
 .ends reuvref_probed

@@ -108,14 +108,6 @@ def netlist():
         "xlag_a_1 node_a VSS cap_cmim w=40u l=40u",
         "xlag_a_2 node_a VSS cap_cmim w=40u l=40u",
         "",
-        "* Wire loads; node_b stays light so that the negative path keeps its lead",
-        "xwire_a node_a VSS cparasitic c=60f",
-        "xwire_b node_b VSS cparasitic c=25f",
-        "xwire_q2 q2_base VSS cparasitic c=60f",
-        "xwire_top string_top VSS cparasitic c=40f",
-        "xwire_tap string_tap VSS cparasitic c=30f",
-        "xwire_tail tail VSS cparasitic c=10f",
-        "",
         ".ends reuvref_core",
     ]
     return "\n".join(lines) + "\n"
