@@ -1,6 +1,10 @@
 # reuvref: build and check from source
 
 CONFIG := signoff/reuvref.toml
+CORE_CONFIG := signoff/reuvref_core.toml
+GDS := build/gds/reuvref_core.gds
+# the Python that has the klayout module
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 SIGNOFF := signoff
 PYTHON := python3
 JOBS := $(shell nproc)
@@ -8,7 +12,7 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists typical test signoff pending unit check-core clean
+.PHONY: all netlists gds plot typical test signoff pending unit check-core clean
 
 all: typical
 
@@ -17,12 +21,21 @@ netlists: spice/reuvref_core.spice
 spice/reuvref_core.spice: spice/make_core.py
 	$(PYTHON) spice/make_core.py
 
+# Core layout; its counts come from spice/make_core.py
+gds: $(GDS)
+
+$(GDS): layout/reuvref_core.py spice/make_core.py
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/reuvref_core.py --output $@
+
+plot: gds
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) doc/plot_layout.py
+
 # Whole circuit at the typical corner: VREF at both ranges and the supply current
-typical: netlists
+typical: netlists gds
 	$(SIGNOFF) sim $(CONFIG) main supply --corner tt --at temp=27 --samples 0 -j $(JOBS) --out build/typical \
 	  | grep -E '^(main|supply) '
 
-test: unit signoff
+test: unit gds signoff
 
 unit: check-core
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -35,8 +48,12 @@ pending:
 	@echo "signoff/pending: open items"
 	@cat signoff/pending
 
-signoff: netlists pending
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run, and either one failing fails the target
+signoff: netlists gds pending
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -297,7 +297,7 @@ def draw_bipolars(canvas, npn, box):
     taps = {net: {} for net in verticals}
     for row in range(size):
         runs = []
-        for column in range(size):
+        for column in range(-1, size + 1):
             net = nets.get(roles[(row, column)])
             if net is None:
                 continue
