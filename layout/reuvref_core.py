@@ -33,7 +33,14 @@ RING_GAP = 2.0
 RING_WIDTH = 0.8
 BLOCK_GAP = 3.0
 
-# Resistor array: columns of units in series, one string a column
+# Resistor array. Every unit stands upright in a grid of columns, and each column holds
+# units of one string in series, linked head to head on Metal1. A string runs through its
+# columns in a serpentine (down, up, down), its columns joined on Metal2 tracks above and
+# below the array, and dummies fill the rest of its last column. The columns of the four
+# strings are interleaved in proportion to their counts, so that a linear gradient across
+# the array moves every string by the same share, and RESISTOR_DUMMIES columns of dummies
+# stand at each end. The row count is the first of ROW_CHOICES at which no parallel group
+# (a fractional unit of R3) would cross a column end.
 ROW_CHOICES = (12, 11, 13, 10, 14)
 GROUP_OFFSET = 0.33
 ESCAPE_OFFSETS = (-0.21, 0.21)
@@ -133,8 +140,7 @@ def plan(rows_choices=ROW_CHOICES):
         if max(used.values()) > len(ESCAPE_OFFSETS):
             raise LayoutError(f"{string.name}: more than {len(ESCAPE_OFFSETS)} nets leave one column")
 
-    # Each string's columns spread evenly over the array, so that a linear gradient
-    # across the array moves every string by the same share.
+    # Each string's columns spread evenly over the array
     targets = []
     for order, columns in enumerate(filled):
         count = len(columns)
@@ -197,7 +203,10 @@ def load_kit():
     if not python.is_dir():
         raise LayoutError(f"no KLayout library of the kit under {python}")
     sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
-    import klayout.db as db
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise LayoutError(f"{sys.executable} has no klayout module; run this script with $PYTHON_EXE")
     import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
     return db
 
@@ -279,7 +288,6 @@ def draw_bipolars(canvas, npn, box):
 
     # Emitter rows on Metal2, to the ring on the left
     first, last = -1, size
-    left_x, _ = centre(0, first)
     right_x, _ = centre(0, last)
     ring_x = -RING_GAP - RING_WIDTH / 2
     rows_y = []
@@ -324,7 +332,6 @@ def draw_bipolars(canvas, npn, box):
             for level in levels:
                 canvas.square("Via3", x, level, VIA)
             tops.append((net, x, min(levels)))
-    _, top_y = centre(last, 0)
     return {"right": (size + 2) * pitch_x, "top": (size + 2) * pitch_y, "verticals": tops, "rows": rows_y}
 
 
