@@ -3,12 +3,13 @@
 .include load.spice
 .param vdd=1.2 range=1
 .csparam nominal={0.5 + 0.3*range}
+.csparam supply_v={vdd}
 
-* Supply ramp through 1 Ohm, EN tied high, RANGE static, both through 1 kOhm.
-* The dc values set the operating point, because a pwl source alone would give it at t = 0.
-vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+* Plain dc sources through 1 Ohm and 1 kOhm. The transient operating-point search below
+* ramps them itself; a pwl would hold them at 0 V through it.
+vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
-ven en_drive 0 dc {vdd} pwl(0 0 10u {vdd})
+ven en_drive 0 dc {vdd}
 ren en_drive en 1k
 vrange range_drive 0 {vdd*range}
 rrange range_drive range 1k
@@ -16,29 +17,63 @@ rrange range_drive range 1k
 xdut vdd 0 en range vref reuvref
 xload vref 0 reuvref_load
 
-.include running_state.spice
-
 * rshunt (1 pS from every node) lets the operating point converge on the floating release
 * node of the start-up cell and the inner nodes of rppd.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
+set num_threads=1
+
+* Running state by a transient start-up (20 us supply ramp, 100 us), because gmin and
+* source stepping fall to the zero state with the equaliser's loop open
+optran 1 0 0 100n 100u 20u
 op
 let vref_op = v(vref)
-print vref_op
-* A zero-state operating point would reject the supply perfectly, so stop with an error.
-* The test is written so that a NaN from a failed operating point also stops.
-if vref_op > 0.5 * nominal
+let string_top_op = v(xdut.string_top)
+let offset_mv = 1000 * (v(xdut.node_a) - v(xdut.node_b))
+let gate_headroom = supply_v - v(xdut.mirror_gate)
+let cascode_gate_v = v(xdut.cascode_gate)
+let equaliser_mv = 1000 * (v(xdut.drain_b) - v(xdut.string_top))
+let kick_op = v(xdut.xstartup.kick)
+print vref_op string_top_op offset_mv gate_headroom cascode_gate_v equaliser_mv kick_op
+
+* A zero state would reject the supply perfectly, so every sign of one stops the bench.
+* The tests are written so that a NaN from a failed operating point stops it as well.
+let running = 1
+if vref_op < 0.9 * nominal
+  let running = 0
+end
+if string_top_op < 0.7
+  let running = 0
+end
+if abs(offset_mv) > 5
+  let running = 0
+end
+if gate_headroom < 0.25
+  let running = 0
+end
+if cascode_gate_v < 0.02
+  let running = 0
+end
+if cascode_gate_v > supply_v - 0.3
+  let running = 0
+end
+if abs(equaliser_mv) > 20
+  let running = 0
+end
+if kick_op > 0.2
+  let running = 0
+end
+if running > 0
   echo "operating point is the running state"
 else
   echo "error: operating point is not the running state"
   quit 1
 end
 
-* ac repeats the operating point; from a reset circuit it is found as above
-reset
+* A Newton finish from that state for the ac's own operating point, as in place of reset
+optran 0 1 1 100n 100u 20u
 ac dec 20 0.1 10k
-* and is checked again: a dead mirror would reject the supply perfectly
 let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
 print m3_ua
 if m3_ua > 1
@@ -47,11 +82,25 @@ else
   echo "error: the ac operating point is not the running state"
   quit 1
 end
+
 let rejection = db(v(vdd) / v(vref))
 meas ac worst_db min rejection
 let dc_db = rejection[0]
 let high_db = rejection[length(rejection) - 1]
-print dc_db high_db
+
+* Frequency of the worst point, found by hand because meas has no arg-min
+let worst_hz = 0
+let lowest = 1e99
+let count = length(rejection)
+let k = 0
+while k < count
+  if rejection[k] < lowest
+    let lowest = rejection[k]
+    let worst_hz = real(frequency[k])
+  end
+  let k = k + 1
+end
+print dc_db high_db worst_hz
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * reuvref_startup: kick for the core and the bias cell, released by Q1's own current
 
-.subckt reuvref_startup VDD VSS en_p node_a bias_n mirror_gate bias_p pair_a
+.subckt reuvref_startup VDD VSS en_p node_a bias_n mirror_gate bias_p pair_a cascode_gate
 
 * Kick precharge while EN is low, and supply coupling for a ramp with EN tied high
 xprecharge kick en_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -56,6 +56,13 @@ xkick_bias_en kick_bias_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p
 xkick_ota_1 pair_a kick kick_ota_1 VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkick_ota_2 kick_ota_1 kick kick_ota_2 VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkick_ota_en kick_ota_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Pull-down on the cascodes' gate while kicking. With the core off the equaliser's inputs
+* sit at ground and nothing drives cascode_gate; a constant pull-down here would add to the
+* equaliser's offset, so this one goes off with the kick.
+xkick_cascode_1 cascode_gate kick kick_cascode_1 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_cascode_2 kick_cascode_1 kick kick_cascode_2 VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_cascode_en kick_cascode_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Release: one npn13G2 unit beside Q1 copies Q1's current density, so kick falls only once
 * Q1 itself conducts (not at an NMOS threshold on node_a), and only while bias_n is up.
