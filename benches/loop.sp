@@ -18,9 +18,9 @@ xdut vdd 0 en range vref vdd vdd 0 reuvref_probed
 xload vref 0 reuvref_load
 
 .include running_state.spice
-* ota_out is a net of the probed top level only; from 0 V against mirror_gate's start value
-* Newton fell to the zero state at the slow corner, -20 C, range 0
-.nodeset v(xdut.ota_out)={vdd-0.437}
+* ota_out and equaliser_out are nets of the probed top level only; from 0 V against
+* mirror_gate's start value Newton fell to the zero state at the slow corner, -20 C, range 0
+.nodeset v(xdut.ota_out)={vdd-0.437} v(xdut.equaliser_out)=0.227
 
 * rshunt (1 pS from every node) keeps the repeated operating points of the two ac runs from
 * failing on the floating inner nodes of rppd and on the kick node. KLU failed at the slow

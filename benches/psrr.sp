@@ -5,8 +5,8 @@
 .csparam nominal={0.5 + 0.3*range}
 .csparam supply_v={vdd}
 
-* Plain dc sources through 1 Ohm and 1 kOhm. The transient operating-point search below
-* ramps them itself; a pwl would hold them at 0 V through it.
+* Plain dc sources through 1 Ohm and 1 kOhm. The transient operating-point search, the
+* fallback below, ramps them itself; a pwl would hold them at 0 V through it.
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 ven en_drive 0 dc {vdd}
@@ -17,6 +17,8 @@ rrange range_drive range 1k
 xdut vdd 0 en range vref reuvref
 xload vref 0 reuvref_load
 
+.include running_state.spice
+
 * rshunt (1 pS from every node) lets the operating point converge on the floating release
 * node of the start-up cell and the inner nodes of rppd.
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -24,9 +26,11 @@ xload vref 0 reuvref_load
 .control
 set num_threads=1
 
-* Running state by a transient start-up (20 us supply ramp, 100 us), because gmin and
-* source stepping fall to the zero state with the equaliser's loop open
-optran 1 0 0 100n 100u 20u
+* Newton from the running state's start values first, then one gmin and one source step,
+* then a transient start-up (20 us supply ramp, 100 us). With the transient alone first, the
+* search crawled for minutes at tt, -20 C, range 0; with it off, the ac's operating point
+* fell to the zero state at the same point.
+optran 0 1 1 100n 100u 20u
 op
 let vref_op = v(vref)
 let string_top_op = v(xdut.string_top)
@@ -71,8 +75,7 @@ else
   quit 1
 end
 
-* A Newton finish from that state for the ac's own operating point, as in place of reset
-optran 0 1 1 100n 100u 20u
+* The ac repeats the operating point in the same way
 ac dec 20 0.1 10k
 let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
 print m3_ua

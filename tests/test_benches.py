@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # Pins of the probed top level and the product's nets that they stand for
-PROBE_PINS = {"bias_supply": "VDD", "startup_supply": "VDD", "startup_ground": "VSS", "ota_out": "mirror_gate"}
+PROBE_PINS = {"bias_supply": "VDD", "startup_supply": "VDD", "startup_ground": "VSS", "ota_out": "mirror_gate",
+              "equaliser_out": "cascode_gate"}
 
 
 def subcircuit(path, name):
@@ -44,6 +45,8 @@ class ProbedTopLevel(unittest.TestCase):
         probes = {line.split()[0]: line.split()[1:] for line in probed if line[0].lower() in "vi"}
         self.assertEqual(probes["vprobe"], ["ota_out", "mirror_gate", "dc", "0", "ac", "0"])
         self.assertEqual(probes["iprobe"], ["VSS", "mirror_gate", "dc", "0", "ac", "0"])
+        self.assertEqual(probes["vprobe_equaliser"], ["equaliser_out", "cascode_gate", "dc", "0", "ac", "0"])
+        self.assertEqual(probes["iprobe_equaliser"], ["VSS", "cascode_gate", "dc", "0", "ac", "0"])
 
 
 class RunningState(unittest.TestCase):
@@ -54,10 +57,13 @@ class RunningState(unittest.TestCase):
             "xcore": nets(ROOT / "spice/reuvref_core.spice", "reuvref_core"),
             "xota": nets(ROOT / "spice/reuvref_ota.spice", "reuvref_ota"),
             "xstartup": nets(ROOT / "spice/reuvref_startup.spice", "reuvref_startup"),
+            "xbias": nets(ROOT / "spice/reuvref_bias.spice", "reuvref_bias"),
+            "xmirror": nets(ROOT / "spice/reuvref_mirror.spice", "reuvref_mirror"),
+            "xequaliser": nets(ROOT / "spice/reuvref_equaliser.spice", "reuvref_equaliser"),
         }
         text = (ROOT / "benches/running_state.spice").read_text()
         names = re.findall(r"v\(xdut\.([\w.]+)\)", text)
-        self.assertGreater(len(names), 27)
+        self.assertGreater(len(names), 38)
         for name in names:
             parts = name.split(".")
             if len(parts) == 1:

@@ -1,0 +1,121 @@
+* equaliser: phase margin of the equaliser loop at cascode_gate, Tian's two-injection method
+.include reuvref_probed.spice
+.include load.spice
+.param vdd=1.2 range=1
+.csparam nominal={0.5 + 0.3*range}
+.csparam supply_v={vdd}
+
+* Plain dc sources through 1 Ohm and 1 kOhm, so that the transient operating-point search
+* can ramp them
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+ven en_drive 0 dc {vdd}
+ren en_drive en 1k
+vrange range_drive 0 {vdd*range}
+rrange range_drive range 1k
+
+* The top level with probe points; vprobe_equaliser and iprobe_equaliser break the loop
+xdut vdd 0 en range vref vdd vdd 0 reuvref_probed
+xload vref 0 reuvref_load
+
+.include running_state.spice
+* Nets of the probed top level only, at the values of the nets they stand for
+.nodeset v(xdut.ota_out)={vdd-0.437} v(xdut.equaliser_out)=0.227
+
+.option method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+save v(xdut.equaliser_out) v(xdut.cascode_gate) i(v.xdut.vprobe_equaliser) v(vref)
+
+* Running state as in the psrr bench: Newton from the start values, then stepping, then a
+* transient start-up; each analysis repeats it, and it is checked as there
+optran 0 1 1 100n 100u 20u
+op
+let vref_op = v(vref)
+let offset_mv = 1000 * (v(xdut.node_a) - v(xdut.node_b))
+let cascode_gate_v = v(xdut.cascode_gate)
+let equaliser_mv = 1000 * (v(xdut.drain_b) - v(xdut.string_top))
+let kick_op = v(xdut.xstartup.kick)
+print vref_op offset_mv cascode_gate_v equaliser_mv kick_op
+let running = 1
+if vref_op < 0.9 * nominal
+  let running = 0
+end
+if abs(offset_mv) > 5
+  let running = 0
+end
+if cascode_gate_v < 0.02
+  let running = 0
+end
+if cascode_gate_v > supply_v - 0.3
+  let running = 0
+end
+if abs(equaliser_mv) > 20
+  let running = 0
+end
+if kick_op > 0.2
+  let running = 0
+end
+if running = 0
+  echo "error: operating point is not the running state"
+  quit 1
+end
+
+* Voltage injection: tv = -v(equaliser_out)/v(cascode_gate)
+alter v.xdut.vprobe_equaliser acmag=1
+alter i.xdut.iprobe_equaliser acmag=0
+ac dec 40 1 1g
+let tv = -ac1.v(xdut.equaliser_out) / ac1.v(xdut.cascode_gate)
+
+* Current injection: the probe carries the equaliser's current, iprobe adds to it
+alter v.xdut.vprobe_equaliser acmag=0
+alter i.xdut.iprobe_equaliser acmag=1
+ac dec 40 1 1g
+let ti = -ac2.i(v.xdut.vprobe_equaliser) / (ac2.i(v.xdut.vprobe_equaliser) + 1)
+let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
+print m3_ua
+if m3_ua < 1
+  echo "error: the ac operating point is not the running state"
+  quit 1
+end
+
+* Middlebrook's combination of the two
+setplot ac2
+let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let gain_db = db(tloop)
+let phase_deg = 180 / pi * cph(tloop)
+let lf_gain_db = gain_db[0]
+let lf_real = real(tloop[0])
+print lf_gain_db
+
+* Positive feedback at low frequency, or no fall through 0 dB, leaves the failing default
+let phase_margin_deg = -180
+let unity_hz = 0
+let count = length(gain_db)
+let k = 1
+let found = 0
+while k < count
+  if found = 0
+    if gain_db[k] < 0
+      let above = gain_db[k - 1]
+      let below = gain_db[k]
+      let share = above / (above - below)
+      let unity_hz = real(frequency[k - 1]) * (real(frequency[k]) / real(frequency[k - 1])) ^ share
+      let phase_unity = phase_deg[k - 1] + share * (phase_deg[k] - phase_deg[k - 1])
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+if lf_real > 0
+  if lf_gain_db > 0
+    if found = 1
+      let phase_margin_deg = 180 + phase_unity
+    end
+  end
+end
+print unity_hz
+print phase_margin_deg
+.endc
+.end
