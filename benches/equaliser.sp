@@ -27,6 +27,7 @@ xload vref 0 reuvref_load
 .control
 set num_threads=1
 save v(xdut.equaliser_out) v(xdut.cascode_gate) i(v.xdut.vprobe_equaliser) v(vref)
++ v(xdut.node_a) v(xdut.node_b) v(xdut.drain_b) v(xdut.string_top) v(xdut.xstartup.kick)
 
 * Running state as in the psrr bench: Newton from the start values, then stepping, then a
 * transient start-up; each analysis repeats it, and it is checked as there

@@ -19,12 +19,14 @@ xm3_2 string_top mirror_gate VDD VDD sg13_lv_pmos w=48u l=6u ng=4 as=12.72p ad=9
 * Cascodes, one a unit. The equaliser holds drain_b at string_top, so that M1, M2 and M3
 * see one VSD and one output conductance. At -20 C they have about 70 mV and run in triode.
 * 4/1 um is a window: smaller and the equaliser rails at its floor, larger and the channel
-* charge on node_b costs the core loop its phase margin.
-xc1_1 node_a cascode_gate drain_a VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xc1_2 node_a cascode_gate drain_a VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xc1_3 node_a cascode_gate drain_a VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xc1_4 node_a cascode_gate drain_a VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xc2_1 node_b cascode_gate drain_b VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* charge on node_b costs the core loop its phase margin. Their wells sit on their sources
+* (one for M1's four, one for M2's), because with the wells on VDD the body effect took
+* cascode_gate down to 0.150 V at the slow corner, 1.32 V and -20 C; it is 0.232 V so.
+xc1_1 node_a cascode_gate drain_a drain_a sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc1_2 node_a cascode_gate drain_a drain_a sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc1_3 node_a cascode_gate drain_a drain_a sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc1_4 node_a cascode_gate drain_a drain_a sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc2_1 node_b cascode_gate drain_b drain_b sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Power-down: mirror_gate to VDD while EN is low
 xoff mirror_gate en_p VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
