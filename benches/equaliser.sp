@@ -20,7 +20,7 @@ xload vref 0 reuvref_load
 
 .include running_state.spice
 * Nets of the probed top level only, at the values of the nets they stand for
-.nodeset v(xdut.ota_out)={vdd-0.437} v(xdut.equaliser_out)=0.227
+.nodeset v(xdut.ota_out)={vdd-0.437} v(xdut.equaliser_out)=0.294
 
 .option method=gear reltol=1e-4 rshunt=1e12
 

@@ -4,11 +4,11 @@
 .param vdd=1.2 range=1
 .csparam nominal={0.5 + 0.3*range}
 
-* Supply through 1 Ohm, EN tied high, RANGE static, both through 1 kOhm.
-* The dc values set the operating point, because a pwl source alone would give it at t = 0.
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+* Plain dc sources through 1 Ohm and 1 kOhm, so that the transient operating-point search
+* can ramp them
+vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-ven en_drive 0 dc {vdd} pwl(0 0 10u {vdd})
+ven en_drive 0 dc {vdd}
 ren en_drive en 1k
 vrange range_drive 0 {vdd*range}
 rrange range_drive range 1k
@@ -20,7 +20,7 @@ xload vref 0 reuvref_load
 .include running_state.spice
 * ota_out and equaliser_out are nets of the probed top level only; from 0 V against
 * mirror_gate's start value Newton fell to the zero state at the slow corner, -20 C, range 0
-.nodeset v(xdut.ota_out)={vdd-0.437} v(xdut.equaliser_out)=0.227
+.nodeset v(xdut.ota_out)={vdd-0.437} v(xdut.equaliser_out)=0.294
 
 * rshunt (1 pS from every node) keeps the repeated operating points of the two ac runs from
 * failing on the floating inner nodes of rppd and on the kick node. KLU failed at the slow
@@ -32,7 +32,11 @@ set num_threads=1
 save v(xdut.ota_out) v(xdut.mirror_gate) i(v.xdut.vprobe) v(vref)
 * The running state is chosen by .nodeset (values near the typical operating point) and
 * checked below; from all zeros Newton failed at some temperatures.
+* Newton from the start values first, then one gmin and one source step, then a transient
+* start-up (20 us supply ramp, 100 us); Newton alone fell to the zero state at the slow
+* corner and -20 C once the mirror was cascoded. Each ac repeats it.
 let vref_op = 0
+optran 0 1 1 100n 100u 20u
 op
 let vref_op = v(vref)
 print vref_op

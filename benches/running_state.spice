@@ -7,7 +7,7 @@
 + v(xdut.pair_a)={vdd-0.406} v(xdut.pair_b)={vdd-0.406} v(xdut.xota.miller)={vdd-0.406}
 + v(xdut.tail)=0.294 v(xdut.xstartup.kick)=0.018
 + v(xdut.bias_cascode)=0.578 v(xdut.xbias.wide)=0.278 v(xdut.xbias.stack)=0.273 v(xdut.xota.sink)=0.278
-+ v(xdut.cascode_gate)=0.227 v(xdut.drain_b)=0.803 v(xdut.xmirror.drain_a)=0.803
++ v(xdut.cascode_gate)=0.294 v(xdut.drain_b)=0.803 v(xdut.xmirror.drain_a)=0.803
 + v(xdut.xequaliser.equaliser_tail)=0.52 v(xdut.xequaliser.sense_b)={vdd-0.43}
 + v(xdut.xequaliser.sense_top)={vdd-0.43} v(xdut.xequaliser.turn)=0.248
 + v(xdut.xstartup.restore_1)={vdd*1/28} v(xdut.xstartup.restore_2)={vdd*2/28} v(xdut.xstartup.restore_3)={vdd*3/28} v(xdut.xstartup.restore_4)={vdd*4/28} v(xdut.xstartup.restore_5)={vdd*5/28}

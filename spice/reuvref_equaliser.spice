@@ -19,6 +19,11 @@ xcopy_top cascode_gate sense_top VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad
 xturn turn turn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpull cascode_gate turn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Dominant pole of the equaliser loop. The gates alone (about 0.2 pF) put the crossing at
+* 16 MHz with no margin at 110 C, where the cascodes leave triode and the loop gain rises;
+* 1.2 pF brings it to 1.3 MHz and 85 degrees at tt, 110 C.
+xcompensation cascode_gate VSS cap_cmim w=28u l=28u
+
 * Power-down. The PMOS gates go to VDD through PMOS switches, because an NMOS switch to
 * ground would turn the loads on and draw current.
 xoff_tail equaliser_tail en_n VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
