@@ -13,8 +13,9 @@ UNIT_DUMMY = "w=1u l=5u"
 SITES = 3
 SITE_UNITS = 3
 
-# Series counts of each resistor, in units
-R1_UNITS = 44
+# Series counts of each resistor, in units. R1 ends in half a unit (two in parallel), which
+# the drift bench asked for once the mirror's cascodes removed the VDS term from the PTAT side.
+R1 = [(44, 1), (1, 2)]
 R2B_UNITS = 188
 R2A_UNITS = 47
 # The R3 string from ground: whole units to the 0.50 V tap, then to the 0.80 V top.
@@ -55,6 +56,11 @@ def string(name, top, bottom, segments, lines):
         here = there
 
 
+def units(segments):
+    """Resistance of a segment list in units."""
+    return sum(count / parallel for count, parallel in segments)
+
+
 def dummies(name, lines):
     for index in range(1, 2 * RESISTOR_DUMMIES + 1):
         lines.append(f"x{name}_dummy{index} VSS VSS VSS rppd {UNIT_DUMMY}")
@@ -83,7 +89,7 @@ def netlist():
     for where in placed["dummy"]:
         lines.append(f"xqd_{where} VSS VSS VSS VSS npn13G2 Nx=1 selft=0")
     lines += ["", "* R1 carries the PTAT current from node_b into the Q2 sites"]
-    string("r1", "node_b", "q2_base", [(R1_UNITS, 1)], lines)
+    string("r1", "node_b", "q2_base", R1, lines)
     lines += ["", "* R2b and R2a carry the CTAT current; R2a is exactly R2b/4 for the 4:1 branch ratio"]
     string("r2b", "node_b", "VSS", [(R2B_UNITS, 1)], lines)
     string("r2a", "node_a", "VSS", [(R2A_UNITS, 1)], lines)

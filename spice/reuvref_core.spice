@@ -175,7 +175,9 @@ xr1_40 r1_39 r1_40 VSS rppd w=1u l=5u
 xr1_41 r1_40 r1_41 VSS rppd w=1u l=5u
 xr1_42 r1_41 r1_42 VSS rppd w=1u l=5u
 xr1_43 r1_42 r1_43 VSS rppd w=1u l=5u
-xr1_44 r1_43 q2_base VSS rppd w=1u l=5u
+xr1_44 r1_43 r1_44 VSS rppd w=1u l=5u
+xr1_45_1 r1_44 q2_base VSS rppd w=1u l=5u
+xr1_45_2 r1_44 q2_base VSS rppd w=1u l=5u
 
 * R2b and R2a carry the CTAT current; R2a is exactly R2b/4 for the 4:1 branch ratio
 xr2b_1 node_b r2b_1 VSS rppd w=1u l=5u

@@ -40,7 +40,8 @@ class CoreNetlist(unittest.TestCase):
     def test_resistor_ratios(self):
         r2a, r2b = len(series_units(self.text, "r2a")), len(series_units(self.text, "r2b"))
         self.assertEqual(r2b, 4 * r2a)
-        self.assertEqual(len(series_units(self.text, "r1")), make_core.R1_UNITS)
+        self.assertEqual(len(series_units(self.text, "r1")), sum(count for count, _ in make_core.R1))
+        self.assertEqual(make_core.units(make_core.R1), 44.5)
         self.assertEqual(len(series_units(self.text, "r3tap")) + len(series_units(self.text, "r3top")), 72)
 
     def test_strings_are_connected(self):
@@ -53,6 +54,7 @@ class CoreNetlist(unittest.TestCase):
         lines = []
         make_core.string("trim", "a", "b", [(2, 1), (1, 3)], lines)
         self.assertEqual(len(lines), 5)
+        self.assertAlmostEqual(make_core.units([(2, 1), (1, 3)]), 2 + 1 / 3)
         self.assertEqual([line.split()[1:3] for line in lines[-3:]], [["trim_2", "b"]] * 3)
 
     def test_no_multiplier(self):
