@@ -29,9 +29,11 @@ set num_threads=1
 save v(xdut.equaliser_out) v(xdut.cascode_gate) i(v.xdut.vprobe_equaliser) v(vref)
 + v(xdut.node_a) v(xdut.node_b) v(xdut.drain_b) v(xdut.string_top) v(xdut.xstartup.kick)
 
-* Running state as in the psrr bench: Newton from the start values, then stepping, then a
-* transient start-up; each analysis repeats it, and it is checked as there
-optran 0 1 1 100n 100u 20u
+* Running state from a transient start-up (10 us supply ramp, 60 us), for the ac runs as
+* well, so each lands in the same state. Newton from the start values first found it at
+* most points, but at the slow corner and -20 C the ac's own operating point then fell to
+* the zero state.
+optran 1 0 0 50n 60u 10u
 op
 let vref_op = v(vref)
 let offset_mv = 1000 * (v(xdut.node_a) - v(xdut.node_b))

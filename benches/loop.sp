@@ -32,11 +32,12 @@ set num_threads=1
 save v(xdut.ota_out) v(xdut.mirror_gate) i(v.xdut.vprobe) v(vref)
 * The running state is chosen by .nodeset (values near the typical operating point) and
 * checked below; from all zeros Newton failed at some temperatures.
-* Newton from the start values first, then one gmin and one source step, then a transient
-* start-up (20 us supply ramp, 100 us); Newton alone fell to the zero state at the slow
-* corner and -20 C once the mirror was cascoded. Each ac repeats it.
+* Every operating point, the ac runs' own too, comes from a transient start-up (10 us
+* supply ramp, 60 us), so each lands in the same state. With Newton from the start values
+* first, the slow corner at -20 C fell to the zero state or stopped with a too-small time
+* step once the mirror was cascoded.
 let vref_op = 0
-optran 0 1 1 100n 100u 20u
+optran 1 0 0 50n 60u 10u
 op
 let vref_op = v(vref)
 print vref_op
