@@ -59,11 +59,12 @@ xkick_ota_en kick_ota_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p a
 
 * Pull-down on the cascodes' gate while kicking. With the core off the equaliser's inputs
 * sit at ground and nothing drives cascode_gate; a constant pull-down here would add to the
-* equaliser's offset, so this one goes off with the kick. Three 0.15/10 um in series, because
-* two 0.3/2 um leaked enough to put the release row at 0.053 uA at ff, 1.32 V and 110 C.
-xkick_cascode_1 cascode_gate kick kick_cascode_1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_cascode_2 kick_cascode_1 kick kick_cascode_2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_cascode_3 kick_cascode_2 kick kick_cascode_3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* equaliser's offset, so this one goes off with the kick. Three 0.15/20 um in series, because
+* two 0.3/2 um leaked enough to put the release row at 0.053 uA at ff, 1.32 V and 110 C
+* (0.0496 uA so). A weaker chain costs start-up time at the slow corner and -20 C.
+xkick_cascode_1 cascode_gate kick kick_cascode_1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_cascode_2 kick_cascode_1 kick kick_cascode_2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_cascode_3 kick_cascode_2 kick kick_cascode_3 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkick_cascode_en kick_cascode_3 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Release: one npn13G2 unit beside Q1 copies Q1's current density, so kick falls only once
