@@ -29,11 +29,12 @@ set num_threads=1
 save v(xdut.equaliser_out) v(xdut.cascode_gate) i(v.xdut.vprobe_equaliser) v(vref)
 + v(xdut.node_a) v(xdut.node_b) v(xdut.drain_b) v(xdut.string_top) v(xdut.xstartup.kick)
 
-* Running state from a transient start-up (10 us supply ramp, 60 us), for the ac runs as
-* well, so each lands in the same state. Newton from the start values first found it at
-* most points, but at the slow corner and -20 C the ac's own operating point then fell to
-* the zero state.
-optran 1 0 0 50n 60u 10u
+* Newton from the start values first, then one gmin and one source step, then a transient
+* start-up (10 us supply ramp, 60 us). A transient start-up alone stopped with a too-small
+* time step at tt, -20 C, range 0. Each ac starts from a reset circuit and finds the same
+* state the same way: without the reset, the ac's own operating point fell to the zero
+* state at the slow corner, -20 C and at 110 C.
+optran 0 1 1 50n 60u 10u
 op
 let vref_op = v(vref)
 let offset_mv = 1000 * (v(xdut.node_a) - v(xdut.node_b))
@@ -66,12 +67,14 @@ if running = 0
 end
 
 * Voltage injection: tv = -v(equaliser_out)/v(cascode_gate)
+reset
 alter v.xdut.vprobe_equaliser acmag=1
 alter i.xdut.iprobe_equaliser acmag=0
 ac dec 40 1 1g
 let tv = -ac1.v(xdut.equaliser_out) / ac1.v(xdut.cascode_gate)
 
 * Current injection: the probe carries the equaliser's current, iprobe adds to it
+reset
 alter v.xdut.vprobe_equaliser acmag=0
 alter i.xdut.iprobe_equaliser acmag=1
 ac dec 40 1 1g

@@ -32,12 +32,12 @@ set num_threads=1
 save v(xdut.ota_out) v(xdut.mirror_gate) i(v.xdut.vprobe) v(vref)
 * The running state is chosen by .nodeset (values near the typical operating point) and
 * checked below; from all zeros Newton failed at some temperatures.
-* Every operating point, the ac runs' own too, comes from a transient start-up (10 us
-* supply ramp, 60 us), so each lands in the same state. With Newton from the start values
-* first, the slow corner at -20 C fell to the zero state or stopped with a too-small time
-* step once the mirror was cascoded.
+* Newton from the start values first, then one gmin and one source step, then a transient
+* start-up (10 us supply ramp, 60 us), for the ac runs' own operating points as well. Newton
+* alone fell to the zero state at the slow corner and -20 C once the mirror was cascoded,
+* and a transient start-up alone stopped with a too-small time step at tt, -20 C, range 0.
 let vref_op = 0
-optran 1 0 0 50n 60u 10u
+optran 0 1 1 50n 60u 10u
 op
 let vref_op = v(vref)
 print vref_op
