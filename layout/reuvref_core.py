@@ -83,7 +83,7 @@ def strings():
     top = expand("r3top", make_core.R3_TO_TOP)
     tap = expand("r3tap", make_core.R3_TO_TAP)
     return [
-        String("r1", "node_b", "q2_base", expand("r1", [(make_core.R1_UNITS, 1)])),
+        String("r1", "node_b", "q2_base", expand("r1", make_core.R1)),
         String("r2b", "node_b", "VSS", expand("r2b", [(make_core.R2B_UNITS, 1)])),
         String("r2a", "node_a", "VSS", expand("r2a", [(make_core.R2A_UNITS, 1)])),
         String("r3", "string_top", "VSS", top + tap, {len(top) - 1: "string_tap"}),

@@ -39,7 +39,7 @@ class ResistorPlan(unittest.TestCase):
     def test_every_unit_is_placed_once(self):
         rows, chains, filled, sequence = layout.plan()
         found = drawn(rows, chains, filled)
-        self.assertEqual(found["r1"][0], make_core.R1_UNITS)
+        self.assertEqual(found["r1"][0], sum(count * parallel for count, parallel in make_core.R1))
         self.assertEqual(found["r2b"][0], make_core.R2B_UNITS)
         self.assertEqual(found["r2a"][0], make_core.R2A_UNITS)
         r3 = sum(count * parallel for count, parallel in make_core.R3_TO_TAP + make_core.R3_TO_TOP)
@@ -56,10 +56,10 @@ class ResistorPlan(unittest.TestCase):
             self.assertLess(abs(sum(places) / len(places) - middle), 1.0, string.name)
 
     def test_count_change_is_followed(self):
-        with counts(R1_UNITS=make_core.R1_UNITS + 3, R3_TO_TOP=[(26, 1), (1, 2)]):
+        with counts(R1=make_core.R1 + [(3, 1)], R3_TO_TOP=[(26, 1), (1, 2)]):
             rows, chains, filled, _ = layout.plan()
             found = drawn(rows, chains, filled)
-        self.assertEqual(found["r1"][0], make_core.R1_UNITS + 3)
+        self.assertEqual(found["r1"][0], sum(count * parallel for count, parallel in make_core.R1) + 3)
         self.assertEqual(chains[3].taps, {26: "string_tap"})
         self.assertEqual(found["r3"][0], 26 + 2 + sum(count for count, _ in make_core.R3_TO_TAP))
 
