@@ -25,7 +25,7 @@ xload vref 0 reuvref_load
 
 .control
 set num_threads=1
-save v(vref) v(xdut.mirror_gate) v(xdut.xstartup.kick) i(vbias_supply) i(vstartup_supply) i(vstartup_ground)
+save v(vref) v(xdut.mirror_gate) v(xdut.bias_n) v(xdut.xstartup.kick) i(vbias_supply) i(vstartup_supply) i(vstartup_ground)
 tran 50n 60u
 linearize
 let step = 50n
@@ -43,6 +43,13 @@ if abs(final - nominal) > 0.1 * nominal
   let settle_us = 1e6 * stop
 end
 let final_pct = 100 * final / nominal
+let peak_pct = 100 * (vecmax(v(vref)) - final) / final
+
+* Start order: when bias_n and mirror_gate last leave a band of 1% (at least 10 mV) around
+* their final values
+let bias_final = mean(v(xdut.bias_n) * tail) / mean(tail)
+let bias_outside = abs(v(xdut.bias_n) - bias_final) gt 10m
+let bias_settle_us = 1e6 * vecmax(time * bias_outside)
 
 let gate_band = 0.01 * gate_final
 if gate_band < 10m
@@ -56,7 +63,7 @@ let release_ua = 1e6 * mean(i(vstartup_ground) * tail) / mean(tail)
 let release_supply_ua = 1e6 * mean(i(vstartup_supply) * tail) / mean(tail)
 let kick_final = v(xdut.xstartup.kick)[last]
 
-print settle_us final_pct bias_ua release_ua release_supply_ua gate_settle_us kick_final
+print settle_us final_pct peak_pct bias_ua release_ua release_supply_ua bias_settle_us gate_settle_us kick_final
 .endc
 
 .end

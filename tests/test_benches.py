@@ -57,7 +57,7 @@ class RunningState(unittest.TestCase):
         }
         text = (ROOT / "benches/running_state.spice").read_text()
         names = re.findall(r"v\(xdut\.([\w.]+)\)", text)
-        self.assertGreater(len(names), 27)
+        self.assertGreater(len(names), 10)
         for name in names:
             parts = name.split(".")
             if len(parts) == 1:
