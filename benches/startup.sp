@@ -27,6 +27,10 @@ xload vref 0 reuvref_load
 set num_threads=1
 save v(vref) v(xdut.mirror_gate) v(xdut.bias_n) v(xdut.xstartup.kick) i(vbias_supply) i(vstartup_supply) i(vstartup_ground)
 tran 50n 60u
+if time[length(time) - 1] < 59.9u
+  echo "error: transient stopped early"
+  quit 1
+end
 linearize
 let step = 50n
 let stop = 60u
@@ -45,7 +49,7 @@ end
 let final_pct = 100 * final / nominal
 let peak_pct = 100 * (vecmax(v(vref)) - final) / final
 
-* Start order: when bias_n and mirror_gate last leave a band of 1% (at least 10 mV) around
+* Start order: when bias_n (10 mV band) and mirror_gate (1%, at least 10 mV) last leave
 * their final values
 let bias_final = mean(v(xdut.bias_n) * tail) / mean(tail)
 let bias_outside = abs(v(xdut.bias_n) - bias_final) gt 10m
