@@ -1,6 +1,6 @@
 * reuvref_startup: kick for the core and the bias cell, released on the mirror current and Q1's own
 
-.subckt reuvref_startup VDD VSS en_p en_n node_a bias_n bias_p mirror_gate pair_b
+.subckt reuvref_startup VDD VSS en_p en_n node_a bias_n mirror_gate bias_p pair_b
 
 * Kick precharge while EN is low, and supply coupling for a ramp with EN tied high
 xprecharge kick en_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
