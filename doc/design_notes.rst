@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note is one failure met while building the first cut of reuvref: what was seen, its
-cause and the fix. Figures name the bench, corner and temperature of the ``signoff sim`` run
-that gave them; all are on the schematic (no core is drawn yet). Runs before a fix were made
-on the circuit of that time, and their folders were not kept.
+Each note is one failure met while building reuvref: what was seen, its cause and the fix.
+Figures name the bench, corner and temperature of the ``signoff sim`` run that gave them.
+Notes up to Supply rejection are on the first cut, all on the schematic. The later sections
+are on the cascoded circuit, and say where the drawn and extracted core was simulated. Runs
+before a fix were made on the circuit of that time, and their folders were not kept.
 
 Operating point
 ---------------
@@ -143,3 +144,112 @@ were not kept, and none was rerun on the present circuit):
 None reached 40 dB at 10 kHz, so the plain mirror stands, and the row is in signoff/pending
 with its best figure. The route left to try is the plan's last: an OTA whose output follows
 VDD above the loop's bandwidth.
+
+Cascoded mirror and equaliser
+-----------------------------
+
+These notes come from ``signoff sim`` runs on the schematic while the supply-rejection change
+was built (M1 and M2 cascoded, the equaliser, the cascoded bias cell and sink).
+
+Equaliser loop with no margin at 110 C
+   equaliser bench, tt, 110 C: -5.9 degrees, crossing at 16 MHz, with only the gates on
+   cascode_gate (about 0.2 pF). At 110 C the cascodes leave triode and the loop gain rises.
+   A 1.2 pF cap_cmim on cascode_gate is the dominant pole: 85 degrees at 1.3 MHz there.
+
+cascode_gate at the equaliser's floor
+   With the cascodes' wells on VDD, cascode_gate fell to 0.150 V at the slow corner, 1.32 V,
+   -20 C, where the own row asks for 0.15 V. Their wells now sit on their sources (drain_a,
+   drain_b), which removes the body effect: 0.227 V at the worst of the 18 corner points.
+
+Core loop margin with 19.2 pF
+   loop bench, fast, -20 C, range 0: 55.9 degrees with 19.2 pF of Miller capacitor, and 49.5 and
+   38.1 degrees with nulling resistors of 15 and 30 kOhm. 21.6 pF (nine 40/40 um units) with
+   about 20 kOhm gives 63.2 degrees.
+
+Drift after the cascodes
+   The cascodes removed the VDS term from the PTAT side and the drift slope turned positive
+   (drift bench, 15.7 ppm/C at tt and 28.8 ppm/C at the slow corner). R1 is now 44.5 units
+   (44 whole units and a pair in parallel), which gave 8.3 ppm/C at tt.
+
+Release row with the cascode_gate pull-down
+   startup bench, fast, 110 C: 0.0533 uA against 0.05 uA with a pull-down of two 0.3/2 um
+   NMOS gated by kick. It is now three 0.15/20 um in series.
+
+psrr bench crawling in the transient operating point
+   A transient operating point first (100 ns steps for 100 us) ran for over 5 minutes at tt,
+   -20 C, range 0. The ac after a transient operating point also fell to the zero state.
+   Newton from start values runs first now, and each analysis checks the running state.
+
+Start-up on the cascoded circuit
+--------------------------------
+
+These notes come from ``signoff sim`` runs of the startup and enable benches while the
+start-up cell was rebuilt on the first cut, on the schematic.
+
+Enable overshoot of 62 % at the fast corner, -20 C
+   The bias kick pulled several microamperes out of bias_p, bias_n reached 0.385 V against
+   0.30 V final, and the eight sink units pulled mirror_gate to 0.67 V within 200 ns, with pair_b
+   following through the Miller capacitor. The bias kick went from 0.15/4 um to 0.15/20 um
+   (60, 46, then 25 % on the way), and the driver is now held as a diode until the mirror runs.
+
+Time step too small as EN fell
+   enable bench, slow, -20 C: first in the release sensor, whose emitter floated in
+   power-down (an en_n switch now holds it), then at VDD, from the inner nodes of the 28-PMOS
+   restore stack swinging with kick. The stack is now one long PMOS on bias_p.
+
+First enable and restart differed
+   25 % against 5 % overshoot, because pair_b and with it the Miller capacitor's charge floated
+   in power-down. The diode switch holds pair_b at mirror_gate, which is at VDD, in power-down.
+
+Hot overshoot of 34 to 40 %
+   enable bench, fast, 110 C, range 0. pair_b followed mirror_gate only about 84 % of the way,
+   so the driver was weak. The diode switch took it to 13 %, and 12/0.3 um for it, in place of
+   1/0.5 um, to 8.8 %.
+
+Release on the mirror copy alone stuck at 54 %
+   enable bench, slow, -20 C: node_a stays below Q1's turn-on until about 70 % of the final
+   current, where node_a equals node_b and the OTA only creeps, so a release at half current
+   came too early. The release now also waits for Q1's own current through the sense unit.
+
+Release on Q1 alone gave 22 %
+   With the diode held until Q1 conducted, the fast corners overshot 22 %. The diode now opens
+   on the copy of the mirror current, and kick falls on Q1.
+
+Release current of 43 to 68 nA in one build
+   startup bench, fast, 110 C: leaky power-down switches (12.5 nA in a 0.3/0.5 um one on
+   sense), a hold sink and a short sink switch. Long devices, and no hold sink, gave 25.6 nA.
+
+Drawn core
+----------
+
+Extraction drops selft=0
+   The extracted netlist carries ``nx`` alone on each npn13G2, so the drawn core simulates the
+   kit's self-heating, which the schematic had switched off. On the extracted core at tt,
+   range 1, the drift bench gave 2.66 ppm/C, against 5.58 ppm/C with ``selft=0`` typed back
+   into a copy of the netlist; the schematic without ``selft=0`` gave 2.66 ppm/C as well, so
+   the difference is the model's self-heating, not the layout. The rows are judged on the
+   extracted core, with the kit's self-heating.
+
+Operating points that stalled on the extracted core
+   Each rppd body of the extracted netlist is its own net, held only by 1e15 Ohm. The drift
+   bench sat in gmin and source stepping for over 15 minutes, and the startup bench at the
+   fast corner, 27 C, range 1 in its first operating point (singular matrix on those nets and
+   on the bipolars' inner nodes) until a 10-minute time-out. ``rshunt=1e12`` (1 pS from every
+   node) cured both: 16 to 20 s a drift run, 11.5 s the startup run.
+
+The first lag-capacitor count read zero
+   The layout script counted ``cap_cmim`` in the core netlist, and a comment line holds that
+   word. It reads only instance lines now.
+
+TopMetal1 can't leave the MIM
+   MIM.e counts edges that cross the MIM, so the lag capacitors' top plates are joined on
+   TopMetal2 and reach the node_a bus through TopMetal1 away from the MIM. This was chosen from
+   the rule's source, and the other way was not tried.
+
+Planted faults
+--------------
+
+One R1 unit missing passes the drift row
+   With R1 at 43 units in place of 44 (first cut), the drift bench gave 27.8 to 36.1 ppm/C over
+   the three corners, inside the 50 ppm/C row, so a slip of one unit is not caught by drift.
+   The planted slip types 34 whole units in place of 44, which gave 355 ppm/C at tt, range 1.

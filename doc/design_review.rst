@@ -146,3 +146,145 @@ Second review
      - startup and enable benches at -20 C, every corner; the project's own rows skew_stuck,
        skew_settle and skew_release (startup_skew bench: 3-sigma OTA offset and mirror error
        into node_b or node_a, by a supply ramp and by an enable edge, -20 C, every corner)
+
+Third review: the first cut and the supply-rejection change
+-----------------------------------------------------------
+
+The first cut was read as at a design review, with stress runs and two feasibility builds
+beside it, and the changed plan was read again where its parts meet. Lines R0 to R4 are the
+repairs asked of the first cut, lines 13 to 26 the findings of that review. Figures of the
+fixes are in README.md and the design notes, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - The lock gained a limits file for the drawn core, and the lock check failed until the
+       project held an exact copy.
+     - serious
+     - signoff/reuvref_core.limits.toml copied from the lock with the same rsync as the other.
+     - the lock check of both configurations
+   * - R1
+     - 43 files of a sign-off run under build/ were tracked.
+     - minor
+     - Removed from git; build/ stays ignored.
+     - tests/test_repository.py fails on any tracked file under build/
+   * - R2
+     - Supply rejection 26.7 dB at 10 kHz against 40 dB (slow, 110 C, range 1), through four
+       stacked paths (finding 13).
+     - serious
+     - Cascodes on M1 and M2 held at string_top by an equaliser, cascoded bias cell with a
+       long PMOS mirror, cascoded sink, 21.6 pF Miller capacitor.
+     - psrr at every corner, temperature and range; own row psrr_supply_ends at 1.08 and
+       1.32 V at every corner
+   * - R3
+     - VREF overshot 17 to 62 % after the enable edge and 4 to 7 % after the ramp.
+     - serious
+     - No kick on pair_a, the driver held as a diode until a copy of the mirror current passes
+       half its final value, release on that copy and on Q1's own current, weaker bias kick
+       (finding 19).
+     - own rows startup_peak and enable_peak (at most 10 %), the dip bench's rows
+   * - R4
+     - No bench turned EN off while the reference ran.
+     - serious
+     - The enable bench turns EN off at 90 us and on again, with power-down switches on every
+       node that would float (finding 23).
+     - own rows powerdown_vref, powerdown_current, restart_settle, restart_stuck and
+       restart_peak at every corner
+   * - 13
+     - Supply rejection short by 13 dB, four paths each hidden behind the one before.
+     - serious
+     - As R2. The wells of the cascodes sit on their sources, so cascode_gate keeps its
+       headroom at -20 C.
+     - psrr and psrr_supply_ends on the extracted core
+   * - 14
+     - The equaliser is a second loop, and with the core off nothing drives cascode_gate, so
+       the operating point fell to the zero state.
+     - serious
+     - A cascode_gate pull-down gated by the kick, in the start-up cell; a 1.2 pF dominant
+       pole on cascode_gate. The DC and AC benches stop with an error in the zero state.
+     - own row equaliser_margin (at least 55 degrees) at every corner; the running-state
+       checks of the psrr, loop and equaliser benches
+   * - 15
+     - Overshoot after the enable edge, the ramp and a supply dip.
+     - serious
+     - As R3.
+     - startup_peak, enable_peak, restart_peak; dip bench rows at 0.75 V and 0 V
+   * - 16
+     - EN falling while running stopped ngspice with a too-small time step at slow, -20 C.
+     - serious
+     - As R4. The 28-PMOS restore stack, whose inner nodes swung with kick, became one long
+       PMOS on bias_p.
+     - the enable bench at every corner
+   * - 17
+     - The cascodes remove the VDS term that R2b/R1 had absorbed, so VREF and the spread's
+       mean moved.
+     - minor
+     - R1 re-centred on the drift bench at 44.5 units (44 whole units and two in parallel);
+       R2b and R3 kept their counts because VREF stayed within the typical row.
+     - main, drift and mismatch benches
+   * - 18
+     - Build output was committed.
+     - minor
+     - As R1.
+     - tests/test_repository.py
+   * - 19
+     - The kick on pair_a kept the driver off while mirror_gate ran past its final value, and
+       the release came late.
+     - serious
+     - As R3. The copy of the mirror current is cut off once released, so it draws nothing
+       after start-up.
+     - startup_peak, enable_peak, startup_release
+   * - 20
+     - A shallow dip that the bias cell survives fires no kick, and the starved loop opens
+       the mirror's VSG, so VREF overshoots on the return.
+     - serious
+     - Not fixed. The dip bench measures it, and its peak row is on the pending list with
+       the attempts made and their figures.
+     - own rows dip_settle, dip_stuck, dip_peak at 0.75 V and 0 V
+   * - 21
+     - The long bias mirror slows the bias cell's start, and gating the core kick by bias_n
+       made the overshoot worse.
+     - serious
+     - The start order is shown, not imposed: the startup and enable benches print when
+       bias_n and mirror_gate settle.
+     - startup and enable benches at every corner; startup_release at fast, 110 C
+   * - 22
+     - The cascodes of M1 and M2 run in triode at -20 C and have a size window between a
+       railed equaliser and lost loop margin.
+     - serious
+     - Five 4/1 um PMOS cascodes, one a mirror unit, wells on their sources.
+     - own row cascode_gate_floor (at least 0.15 V) at every corner; phase_margin on the
+       extracted core
+   * - 23
+     - In power-down the release sensor's emitter, cascode_gate, bias_cascode and the
+       equaliser's inner nodes were held only by leakage.
+     - serious
+     - NMOS switches to ground on en_n for the sensor's emitter, sense, cascode_gate,
+       bias_cascode and the equaliser's tail and mirror; PMOS switches on en_p for the
+       equaliser's load gates, because an NMOS to ground there would turn the loads on.
+     - the enable bench's power-down and restart rows at every corner
+   * - 24
+     - Drawn, the core loses the wire loads of the nets that run from it to the other blocks.
+     - minor
+     - Those estimates (node_a, node_b, string_top, string_tap, tail) sit at the top level;
+       the core's own come from the extraction.
+     - loop bench on the extracted core
+   * - 25
+     - If the extraction merged parallel units with m, they would share one mismatch draw.
+     - minor
+     - The extracted netlist keeps one instance a unit and no m.
+     - the instance counts recorded in README.md; mismatch bench on the extracted core
+   * - 26
+     - A kick or pull-down device outside the start-up cell draws leakage that
+       startup_release does not read.
+     - minor
+     - Every kick and pull-down device, the cascode_gate pull-down among them, sits in
+       reuvref_startup.
+     - startup_release
