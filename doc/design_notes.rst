@@ -12,10 +12,11 @@ Operating point
 
 npn13G2 self-heating stalled the operating point
    The DC benches stopped in the cold with the thermal nodes of the 121 npn13G2 units at zero
-   current. The units carry at most a few microamperes each (branch A's whole current, four
-   mirror units of 4.1 uA in the loop bench at tt and 27 C, splits between R2a and Q1's nine
-   units), too little to heat them, so every unit of the core and the start-up cell's sense
-   unit has ``selft=0``, with the reason beside it in the netlist.
+   current. The units carry at most a few microamperes each, too little to heat them, so the
+   first cut set ``selft=0`` on every unit of the core and on the start-up cell's sense unit.
+   The extracted netlist of the drawn core does not keep that parameter (see Drawn core), so
+   the core's schematic now keeps the kit's self-heating too, and the benches reach their
+   operating points with it (1 pS from every node, and the transient operating point).
 
 A PWL supply gave a zero-volt operating point to the AC benches
    The loop and psrr benches ramp the supply with a PWL source, whose value at t = 0 is 0 V, so

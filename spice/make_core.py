@@ -75,19 +75,19 @@ def netlist():
         "",
         "* Bipolar grid, diode connected. Q1 (centre site) and Q2 (eight sites) run at a",
         "* current density ratio of 32, because branch A carries four times branch B.",
-        "* Self-heating is off (selft=0) on every unit: it is below 0.01 K at these currents, and",
-        "* its thermal nodes stalled the operating point of the DC benches.",
+        "* The units keep the kit's self-heating, as the extracted netlist of the drawn core does,",
+        "* so that the schematic and the drawn core simulate the same device.",
     ]
     placed = {"q1": [], "q2": [], "dummy": []}
     for row, column, role in grid():
         placed[role].append(f"r{row + 1}c{column + 1}")
     for where in placed["q1"]:
-        lines.append(f"xq1_{where} node_a node_a VSS VSS npn13G2 Nx=1 selft=0")
+        lines.append(f"xq1_{where} node_a node_a VSS VSS npn13G2 Nx=1")
     for where in placed["q2"]:
-        lines.append(f"xq2_{where} q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0")
+        lines.append(f"xq2_{where} q2_base q2_base VSS VSS npn13G2 Nx=1")
     lines += ["", "* Dummy ring, all terminals grounded"]
     for where in placed["dummy"]:
-        lines.append(f"xqd_{where} VSS VSS VSS VSS npn13G2 Nx=1 selft=0")
+        lines.append(f"xqd_{where} VSS VSS VSS VSS npn13G2 Nx=1")
     lines += ["", "* R1 carries the PTAT current from node_b into the Q2 sites"]
     string("r1", "node_b", "q2_base", R1, lines)
     lines += ["", "* R2b and R2a carry the CTAT current; R2a is exactly R2b/4 for the 4:1 branch ratio"]

@@ -5,131 +5,131 @@
 
 * Bipolar grid, diode connected. Q1 (centre site) and Q2 (eight sites) run at a
 * current density ratio of 32, because branch A carries four times branch B.
-* Self-heating is off (selft=0) on every unit: it is below 0.01 K at these currents, and
-* its thermal nodes stalled the operating point of the DC benches.
-xq1_r4c4 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq1_r4c5 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq1_r4c6 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq1_r5c4 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq1_r5c5 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq1_r5c6 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq1_r6c4 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq1_r6c5 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq1_r6c6 node_a node_a VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c4 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c5 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c6 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r1c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c4 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c5 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c6 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r2c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c4 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c5 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c6 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r3c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r4c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r4c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r4c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r4c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r4c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r4c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r5c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r5c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r5c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r5c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r5c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r5c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r6c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r6c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r6c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r6c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r6c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r6c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c4 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c5 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c6 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r7c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c4 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c5 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c6 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r8c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c1 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c2 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c3 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c4 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c5 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c6 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c7 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c8 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
-xq2_r9c9 q2_base q2_base VSS VSS npn13G2 Nx=1 selft=0
+* The units keep the kit's self-heating, as the extracted netlist of the drawn core does,
+* so that the schematic and the drawn core simulate the same device.
+xq1_r4c4 node_a node_a VSS VSS npn13G2 Nx=1
+xq1_r4c5 node_a node_a VSS VSS npn13G2 Nx=1
+xq1_r4c6 node_a node_a VSS VSS npn13G2 Nx=1
+xq1_r5c4 node_a node_a VSS VSS npn13G2 Nx=1
+xq1_r5c5 node_a node_a VSS VSS npn13G2 Nx=1
+xq1_r5c6 node_a node_a VSS VSS npn13G2 Nx=1
+xq1_r6c4 node_a node_a VSS VSS npn13G2 Nx=1
+xq1_r6c5 node_a node_a VSS VSS npn13G2 Nx=1
+xq1_r6c6 node_a node_a VSS VSS npn13G2 Nx=1
+xq2_r1c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r1c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r1c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r1c4 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r1c5 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r1c6 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r1c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r1c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r1c9 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c4 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c5 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c6 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r2c9 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c4 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c5 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c6 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r3c9 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r4c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r4c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r4c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r4c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r4c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r4c9 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r5c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r5c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r5c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r5c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r5c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r5c9 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r6c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r6c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r6c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r6c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r6c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r6c9 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c4 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c5 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c6 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r7c9 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c4 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c5 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c6 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r8c9 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c1 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c2 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c3 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c4 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c5 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c6 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c7 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c8 q2_base q2_base VSS VSS npn13G2 Nx=1
+xq2_r9c9 q2_base q2_base VSS VSS npn13G2 Nx=1
 
 * Dummy ring, all terminals grounded
-xqd_r0c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c1 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c2 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c3 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c4 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c5 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c6 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c7 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c8 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c9 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r0c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r1c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r1c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r2c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r2c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r3c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r3c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r4c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r4c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r5c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r5c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r6c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r6c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r7c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r7c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r8c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r8c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r9c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r9c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c0 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c1 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c2 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c3 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c4 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c5 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c6 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c7 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c8 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c9 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
-xqd_r10c10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+xqd_r0c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c1 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c2 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c3 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c4 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c5 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c6 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c7 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c8 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c9 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r0c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r1c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r1c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r2c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r2c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r3c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r3c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r4c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r4c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r5c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r5c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r6c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r6c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r7c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r7c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r8c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r8c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r9c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r9c10 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c0 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c1 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c2 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c3 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c4 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c5 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c6 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c7 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c8 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c9 VSS VSS VSS VSS npn13G2 Nx=1
+xqd_r10c10 VSS VSS VSS VSS npn13G2 Nx=1
 
 * R1 carries the PTAT current from node_b into the Q2 sites
 xr1_1 node_b r1_1 VSS rppd w=1u l=5u
