@@ -22,66 +22,83 @@ xload vref 0 reuvref_load
 * Nets of the probed top level only, at the values of the nets they stand for
 .nodeset v(xdut.ota_out)={vdd-0.437} v(xdut.equaliser_out)=0.294
 
+* rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own
+* behind 1e15 Ohm, and the kick node
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
 save v(xdut.equaliser_out) v(xdut.cascode_gate) i(v.xdut.vprobe_equaliser) v(vref)
 + v(xdut.node_a) v(xdut.node_b) v(xdut.drain_b) v(xdut.string_top) v(xdut.xstartup.kick)
++ v(xdut.mirror_gate)
 
-* Newton from the start values first, then one gmin and one source step, then a transient
-* start-up (10 us supply ramp, 60 us). A transient start-up alone stopped with a too-small
-* time step at tt, -20 C, range 0. Each ac starts from a reset circuit and finds the same
-* state the same way: without the reset, the ac's own operating point fell to the zero
-* state at the slow corner, -20 C and at 110 C.
-optran 0 1 1 50n 60u 10u
+* Newton from the start values, then a transient start-up (20 us ramp, 100 us) with gmin and
+* source stepping off, as in the loop bench. Each ac repeats its operating point the same
+* way, so an op before it is checked first and the ac's own state after it.
+optran 1 0 0 100n 100u 20u
+
+* Voltage injection: tv = -v(equaliser_out)/v(cascode_gate)
 op
 let vref_op = v(vref)
+let string_top_op = v(xdut.string_top)
 let offset_mv = 1000 * (v(xdut.node_a) - v(xdut.node_b))
+let gate_headroom = supply_v - v(xdut.mirror_gate)
 let cascode_gate_v = v(xdut.cascode_gate)
 let equaliser_mv = 1000 * (v(xdut.drain_b) - v(xdut.string_top))
 let kick_op = v(xdut.xstartup.kick)
-print vref_op offset_mv cascode_gate_v equaliser_mv kick_op
-let running = 1
-if vref_op < 0.9 * nominal
-  let running = 0
-end
-if abs(offset_mv) > 5
-  let running = 0
-end
-if cascode_gate_v < 0.02
-  let running = 0
-end
-if cascode_gate_v > supply_v - 0.3
-  let running = 0
-end
-if abs(equaliser_mv) > 20
-  let running = 0
-end
-if kick_op > 0.2
-  let running = 0
-end
-if running = 0
+print vref_op string_top_op offset_mv gate_headroom cascode_gate_v equaliser_mv kick_op
+let running = (vref_op gt 0.9 * nominal) and (string_top_op gt 0.7) and (abs(offset_mv) lt 5)
+let running = running and (gate_headroom gt 0.25) and (cascode_gate_v gt 0.02)
+let running = running and (cascode_gate_v lt supply_v - 0.3) and (abs(equaliser_mv) lt 20)
+let running = running and (kick_op lt 0.2)
+if running > 0.5
+  echo "operating point is the running state"
+else
   echo "error: operating point is not the running state"
   quit 1
 end
-
-* Voltage injection: tv = -v(equaliser_out)/v(cascode_gate)
-reset
 alter v.xdut.vprobe_equaliser acmag=1
 alter i.xdut.iprobe_equaliser acmag=0
 ac dec 40 1 1g
 let tv = -ac1.v(xdut.equaliser_out) / ac1.v(xdut.cascode_gate)
+let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
+print m3_ua
+if m3_ua > 1
+  echo "ac operating point is the running state"
+else
+  echo "error: the ac operating point is not the running state"
+  quit 1
+end
 
 * Current injection: the probe carries the equaliser's current, iprobe adds to it
-reset
+op
+let vref_op = v(vref)
+let string_top_op = v(xdut.string_top)
+let offset_mv = 1000 * (v(xdut.node_a) - v(xdut.node_b))
+let gate_headroom = supply_v - v(xdut.mirror_gate)
+let cascode_gate_v = v(xdut.cascode_gate)
+let equaliser_mv = 1000 * (v(xdut.drain_b) - v(xdut.string_top))
+let kick_op = v(xdut.xstartup.kick)
+print vref_op string_top_op offset_mv gate_headroom cascode_gate_v equaliser_mv kick_op
+let running = (vref_op gt 0.9 * nominal) and (string_top_op gt 0.7) and (abs(offset_mv) lt 5)
+let running = running and (gate_headroom gt 0.25) and (cascode_gate_v gt 0.02)
+let running = running and (cascode_gate_v lt supply_v - 0.3) and (abs(equaliser_mv) lt 20)
+let running = running and (kick_op lt 0.2)
+if running > 0.5
+  echo "operating point is the running state"
+else
+  echo "error: operating point is not the running state"
+  quit 1
+end
 alter v.xdut.vprobe_equaliser acmag=0
 alter i.xdut.iprobe_equaliser acmag=1
 ac dec 40 1 1g
 let ti = -ac2.i(v.xdut.vprobe_equaliser) / (ac2.i(v.xdut.vprobe_equaliser) + 1)
 let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
 print m3_ua
-if m3_ua < 1
+if m3_ua > 1
+  echo "ac operating point is the running state"
+else
   echo "error: the ac operating point is not the running state"
   quit 1
 end

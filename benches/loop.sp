@@ -3,6 +3,7 @@
 .include load.spice
 .param vdd=1.2 range=1
 .csparam nominal={0.5 + 0.3*range}
+.csparam supply_v={vdd}
 
 * Plain dc sources through 1 Ohm and 1 kOhm, so that the transient operating-point search
 * can ramp them
@@ -22,47 +23,79 @@ xload vref 0 reuvref_load
 * mirror_gate's start value Newton fell to the zero state at the slow corner, -20 C, range 0
 .nodeset v(xdut.ota_out)={vdd-0.437} v(xdut.equaliser_out)=0.294
 
-* rshunt (1 pS from every node) keeps the repeated operating points of the two ac runs from
-* failing on the floating inner nodes of rppd and on the kick node. KLU failed at the slow
-* corner and -20 C where Sparse converges.
+* rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own
+* behind 1e15 Ohm, and the kick node. KLU failed at the slow corner and -20 C where Sparse
+* converges.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
-save v(xdut.ota_out) v(xdut.mirror_gate) i(v.xdut.vprobe) v(vref)
-* The running state is chosen by .nodeset (values near the typical operating point) and
-* checked below; from all zeros Newton failed at some temperatures.
-* Newton from the start values first, then one gmin and one source step, then a transient
-* start-up (10 us supply ramp, 60 us), for the ac runs' own operating points as well. Newton
-* alone fell to the zero state at the slow corner and -20 C once the mirror was cascoded,
-* and a transient start-up alone stopped with a too-small time step at tt, -20 C, range 0.
-let vref_op = 0
-optran 0 1 1 50n 60u 10u
+save v(xdut.ota_out) v(xdut.mirror_gate) i(v.xdut.vprobe) v(vref) v(xdut.string_top)
++ v(xdut.node_a) v(xdut.node_b) v(xdut.cascode_gate) v(xdut.drain_b) v(xdut.xstartup.kick)
+* Newton from the start values, then a transient start-up (20 us ramp, 100 us) with gmin and
+* source stepping off. On the extracted core Newton fails almost everywhere, the stepping
+* methods then ran for minutes and source stepping could end in the zero state, while the
+* transient reached the running state at every corner. Each ac repeats its operating point
+* the same way, so an op before it is checked first and the ac's own state after it.
+optran 1 0 0 100n 100u 20u
+
+* Voltage injection: tv = -v(xdut.ota_out)/v(xdut.mirror_gate)
 op
 let vref_op = v(vref)
-print vref_op
-* A zero-state operating point has no loop to measure, so stop with an error.
-if vref_op < 0.5 * nominal
+let string_top_op = v(xdut.string_top)
+let offset_mv = 1000 * (v(xdut.node_a) - v(xdut.node_b))
+let gate_headroom = supply_v - v(xdut.mirror_gate)
+let cascode_gate_v = v(xdut.cascode_gate)
+let equaliser_mv = 1000 * (v(xdut.drain_b) - v(xdut.string_top))
+let kick_op = v(xdut.xstartup.kick)
+print vref_op string_top_op offset_mv gate_headroom cascode_gate_v equaliser_mv kick_op
+let running = (vref_op gt 0.9 * nominal) and (string_top_op gt 0.7) and (abs(offset_mv) lt 5)
+let running = running and (gate_headroom gt 0.25) and (cascode_gate_v gt 0.02)
+let running = running and (cascode_gate_v lt supply_v - 0.3) and (abs(equaliser_mv) lt 20)
+let running = running and (kick_op lt 0.2)
+if running > 0.5
+  echo "operating point is the running state"
+else
   echo "error: operating point is not the running state"
   quit 1
 end
-
-* Each analysis starts from a reset circuit: the operating point that ac repeats fell to the
-* zero state after an earlier one (slow corner, -20 C), and after reset it is found as above.
-* Voltage injection: tv = -v(xdut.ota_out)/v(xdut.mirror_gate)
-reset
 alter v.xdut.vprobe acmag=1
 alter i.xdut.iprobe acmag=0
 ac dec 40 1 1g
 let tv = -ac1.v(xdut.ota_out) / ac1.v(xdut.mirror_gate)
+let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
+print m3_ua
+if m3_ua > 1
+  echo "ac operating point is the running state"
+else
+  echo "error: the ac operating point is not the running state"
+  quit 1
+end
 
 * Current injection: the probe carries the OTA's current, iprobe adds to it toward the mirror
-reset
+op
+let vref_op = v(vref)
+let string_top_op = v(xdut.string_top)
+let offset_mv = 1000 * (v(xdut.node_a) - v(xdut.node_b))
+let gate_headroom = supply_v - v(xdut.mirror_gate)
+let cascode_gate_v = v(xdut.cascode_gate)
+let equaliser_mv = 1000 * (v(xdut.drain_b) - v(xdut.string_top))
+let kick_op = v(xdut.xstartup.kick)
+print vref_op string_top_op offset_mv gate_headroom cascode_gate_v equaliser_mv kick_op
+let running = (vref_op gt 0.9 * nominal) and (string_top_op gt 0.7) and (abs(offset_mv) lt 5)
+let running = running and (gate_headroom gt 0.25) and (cascode_gate_v gt 0.02)
+let running = running and (cascode_gate_v lt supply_v - 0.3) and (abs(equaliser_mv) lt 20)
+let running = running and (kick_op lt 0.2)
+if running > 0.5
+  echo "operating point is the running state"
+else
+  echo "error: operating point is not the running state"
+  quit 1
+end
 alter v.xdut.vprobe acmag=0
 alter i.xdut.iprobe acmag=1
 ac dec 40 1 1g
 let ti = -ac2.i(v.xdut.vprobe) / (ac2.i(v.xdut.vprobe) + 1)
-* The operating point of the last ac run, checked as the first one was
 let m3_ua = 1e6*@n.xdut.xmirror.xm3_1.nsg13_lv_pmos[ids]
 print m3_ua
 if m3_ua > 1
