@@ -5,8 +5,8 @@
 .csparam nominal={0.5 + 0.3*range}
 .csparam supply_v={vdd}
 
-* Plain dc sources through 1 Ohm and 1 kOhm. The transient operating-point search, the
-* fallback below, ramps them itself; a pwl would hold them at 0 V through it.
+* Plain dc sources through 1 Ohm and 1 kOhm. The transient operating-point search ramps them
+* itself, and a pwl would hold them at 0 V through it.
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 ven en_drive 0 dc {vdd}
@@ -19,18 +19,18 @@ xload vref 0 reuvref_load
 
 .include running_state.spice
 
-* rshunt (1 pS from every node) lets the operating point converge on the floating release
-* node of the start-up cell and the inner nodes of rppd.
+* rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own
+* behind 1e15 Ohm, and the kick node
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
 
-* Newton from the running state's start values first, then one gmin and one source step,
-* then a transient start-up (20 us supply ramp, 100 us). With the transient alone first, the
-* search crawled for minutes at tt, -20 C, range 0; with it off, the ac's operating point
-* fell to the zero state at the same point.
-optran 0 1 1 100n 100u 20u
+* Newton from the start values, then a transient start-up (20 us ramp, 100 us) with gmin and
+* source stepping off. On the extracted core Newton fails almost everywhere, the stepping
+* methods then ran for minutes and source stepping could end in the zero state, while the
+* transient reached the running state at every corner.
+optran 1 0 0 100n 100u 20u
 op
 let vref_op = v(vref)
 let string_top_op = v(xdut.string_top)
@@ -42,33 +42,12 @@ let kick_op = v(xdut.xstartup.kick)
 print vref_op string_top_op offset_mv gate_headroom cascode_gate_v equaliser_mv kick_op
 
 * A zero state would reject the supply perfectly, so every sign of one stops the bench.
-* The tests are written so that a NaN from a failed operating point stops it as well.
-let running = 1
-if vref_op < 0.9 * nominal
-  let running = 0
-end
-if string_top_op < 0.7
-  let running = 0
-end
-if abs(offset_mv) > 5
-  let running = 0
-end
-if gate_headroom < 0.25
-  let running = 0
-end
-if cascode_gate_v < 0.02
-  let running = 0
-end
-if cascode_gate_v > supply_v - 0.3
-  let running = 0
-end
-if abs(equaliser_mv) > 20
-  let running = 0
-end
-if kick_op > 0.2
-  let running = 0
-end
-if running > 0
+* Each test is true only for a number in range, so a NaN stops it as well.
+let running = (vref_op gt 0.9 * nominal) and (string_top_op gt 0.7) and (abs(offset_mv) lt 5)
+let running = running and (gate_headroom gt 0.25) and (cascode_gate_v gt 0.02)
+let running = running and (cascode_gate_v lt supply_v - 0.3) and (abs(equaliser_mv) lt 20)
+let running = running and (kick_op lt 0.2)
+if running > 0.5
   echo "operating point is the running state"
 else
   echo "error: operating point is not the running state"
