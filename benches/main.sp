@@ -3,6 +3,7 @@
 .include load.spice
 .param vdd=1.2 range=1
 .param nominal={0.5 + 0.3*range}
+.csparam nominal_v={nominal}
 
 * Supply ramp through 1 Ohm, EN tied high, RANGE static, both through 1 kOhm
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -16,7 +17,16 @@ xdut vdd 0 en range vref reuvref
 xload vref 0 reuvref_load
 
 .option method=gear reltol=1e-4
-.tran 0.1u 40u
-.meas tran vref_final avg v(vref) from=35u to=40u
-.meas tran error_pct param='100*(vref_final - nominal)/nominal'
+.control
+set num_threads=1
+save v(vref)
+tran 0.1u 40u
+if time[length(time) - 1] < 39.9u
+  echo "error: transient stopped early"
+  quit 1
+end
+meas tran vref_final avg v(vref) from=35u to=40u
+let error_pct = 100 * (vref_final - nominal_v) / nominal_v
+print vref_final error_pct
+.endc
 .end
