@@ -48,7 +48,8 @@ else
 end
 
 * The EN and RANGE drivers draw no current once settled, so the supply source carries it all
-meas tran idd_ua avg par('-1e6*i(vsupply)') from=40u to=50u
+let idd = -1e6 * i(vsupply)
+meas tran idd_ua avg idd from=40u to=50u
 meas tran vref_final avg v(vref) from=40u to=50u
 print idd_ua vref_final
 .endc
