@@ -1,6 +1,7 @@
-* Running state of the reference instance xdut, for the benches that start from an operating
-* point (drift, mismatch, noise, psrr, loop). Values near the typical operating point at
-* 1.2 V. Without them Newton failed at the slow corner and -20 C, or found the zero state.
+* Start values of the reference instance xdut for the benches that start from an operating
+* point (drift, mismatch, noise, psrr, loop, equaliser), near the typical running state at
+* 1.2 V. Only ports of the drawn core and nets of the other blocks can be named, because the
+* extracted core's inner nets are renamed (q2_base keeps its label).
 .nodeset v(xdut.node_a)=0.655 v(xdut.node_b)=0.655 v(xdut.mirror_gate)={vdd-0.437}
 + v(xdut.bias_n)=0.273 v(xdut.bias_p)={vdd-0.432} v(xdut.string_top)=0.8 v(xdut.xcore.q2_base)=0.564
 + v(xdut.pair_a)={vdd-0.406} v(xdut.pair_b)={vdd-0.406} v(xdut.xota.miller)={vdd-0.406}
