@@ -35,6 +35,10 @@ xskew_a xdut.node_a skew_gate_a vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p 
 set num_threads=1
 save v(vref) v(xdut.mirror_gate) v(xdut.xstartup.kick) i(vstartup_ground)
 tran 50n 90u
+if time[length(time) - 1] < 89.9u
+  echo "error: transient stopped early"
+  quit 1
+end
 linearize
 let stop = 90u
 let last = length(time) - 1
