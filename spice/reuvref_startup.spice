@@ -2,9 +2,13 @@
 
 .subckt reuvref_startup VDD VSS en_p en_n node_a bias_n mirror_gate bias_p pair_b cascode_gate
 
-* Kick precharge while EN is low, and supply coupling for a ramp with EN tied high
+* Kick precharge while EN is low, and supply coupling for a ramp with EN tied high. The
+* coupling is 20/20 um (about 0.6 pF) so that a ramp lifts kick to about 0.8 of VDD, near the
+* precharged level of an enable edge. At 10/10 um kick reached 0.58 V at ss, 1.08 V and -20 C,
+* the kick devices barely conducted and VREF settled at 27.6 us, against 18.7 us at 20/20 um
+* (range 1, bias kick of 0.15/20 um).
 xprecharge kick en_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcouple VDD kick cap_cmim w=10u l=10u
+xcouple VDD kick cap_cmim w=20u l=20u
 
 * Restore pull-up. A 1/530 copy of the bias cell's PMOS (5 to 10 nA) recharges kick if the
 * core falls back after release; it flows through the release path for good, so it is small.
@@ -13,13 +17,16 @@ xrestore kick bias_p VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p
 * Kick devices, each in series with one gated by EN so that a charged kick does nothing in
 * power-down. The OTA's sink starts the core through the driver diode below, so the kick on
 * mirror_gate only carries it through the range where Q1 is still off: 0.3/10 um, under
-* 2 uA. The bias kick is 0.15/20 um: at 0.15/4 um it pulled a few uA out of bias_p, bias_n
-* overshot by 80 mV and the OTA's sink drove VREF 60 % high (enable bench, fast, -20 C).
+* 2 uA. The bias kick is two 0.3/10 um, four times the 0.15/20 um pair that started the 1 pF
+* bias_p of the first cut, because the long bias mirror puts about 12 pF there: with 0.15/20 um
+* VREF settled at 18.7 us at ss, 1.08 V, -20 C, range 1, and 16.1 us with 0.3/10 um. It
+* stays weaker than 0.15/4 um, which pulled a few uA out of the 1 pF bias_p, overshot bias_n
+* by 80 mV and let the OTA's sink drive VREF 60 % high (enable bench, fast, -20 C).
 xkick_core_1 mirror_gate kick kick_core_1 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_core_2 kick_core_1 kick kick_core_2 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_core_en kick_core_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_bias_1 bias_p kick kick_bias_1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_bias_2 kick_bias_1 kick kick_bias_2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_bias_1 bias_p kick kick_bias_1 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_bias_2 kick_bias_1 kick kick_bias_2 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_bias_en kick_bias_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Copy of the mirror current, 3/6 um (1/16 of a unit, 0.25 uA when running), against a sink
