@@ -20,7 +20,9 @@ vstartup_ground startup_ground 0 0
 xdut vdd 0 en range vref vdd vdd startup_ground reuvref_probed
 xload vref 0 reuvref_load
 
-.option method=gear reltol=1e-4
+* rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own;
+* without it the first operating point, at zero supply, stalled for minutes (singular matrix)
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

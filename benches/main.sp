@@ -16,7 +16,9 @@ rrange range_drive range 1k
 xdut vdd 0 en range vref reuvref
 xload vref 0 reuvref_load
 
-.option method=gear reltol=1e-4
+* rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own;
+* without it the first operating point, at zero supply, stalled for minutes (singular matrix)
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(vref)

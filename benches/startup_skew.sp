@@ -29,7 +29,9 @@ bskew_a skew_gate_a 0 v = {skew} < 0 ? v(xdut.mirror_gate) : v(vdd)
 xskew_b xdut.node_b skew_gate_b vdd vdd sg13_lv_pmos w=0.53u l=6u ng=1 as=0.18p ad=0.18p ps=1.74u pd=1.74u
 xskew_a xdut.node_a skew_gate_a vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
-.option method=gear reltol=1e-4
+* rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own;
+* without it the first operating point, at zero supply, stalled for minutes (singular matrix)
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
