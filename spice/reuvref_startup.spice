@@ -17,16 +17,16 @@ xrestore kick bias_p VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p
 * Kick devices, each in series with one gated by EN so that a charged kick does nothing in
 * power-down. The OTA's sink starts the core through the driver diode below, so the kick on
 * mirror_gate only carries it through the range where Q1 is still off: 0.3/10 um, under
-* 2 uA. The bias kick is two 0.3/10 um, four times the 0.15/20 um pair that started the 1 pF
-* bias_p of the first cut, because the long bias mirror puts about 12 pF there: with 0.15/20 um
-* VREF settled at 18.7 us at ss, 1.08 V, -20 C, range 1, and 16.1 us with 0.3/10 um. It
-* stays weaker than 0.15/4 um, which pulled a few uA out of the 1 pF bias_p, overshot bias_n
-* by 80 mV and let the OTA's sink drive VREF 60 % high (enable bench, fast, -20 C).
+* 2 uA. The bias kick is two 0.15/20 um. Four times that (two 0.3/10 um) settled faster at
+* ss, 1.08 V, -20 C (16.1 against 18.7 us, range 1) but overshot VREF by 28 % after the enable
+* edge at ff, 1.32 V, range 0, and twice that by 19 % at 110 C, because bias_n and the OTA's
+* sink then run ahead of the core. At 0.15/4 um on the first cut's 1 pF bias_p, bias_n
+* overshot by 80 mV and VREF went 60 % high (enable bench, fast, -20 C).
 xkick_core_1 mirror_gate kick kick_core_1 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_core_2 kick_core_1 kick kick_core_2 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_core_en kick_core_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_bias_1 bias_p kick kick_bias_1 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_bias_2 kick_bias_1 kick kick_bias_2 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_bias_1 bias_p kick kick_bias_1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_bias_2 kick_bias_1 kick kick_bias_2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkick_bias_en kick_bias_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Copy of the mirror current, 3/6 um (1/16 of a unit, 0.25 uA when running), against a sink
