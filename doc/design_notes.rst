@@ -247,6 +247,39 @@ TopMetal1 can't leave the MIM
    TopMetal2 and reach the node_a bus through TopMetal1 away from the MIM. This was chosen from
    the rule's source, and the other way was not tried.
 
+Benches on the extracted core
+-----------------------------
+
+These notes come from ``signoff sim`` runs of the DC, AC and transient benches with the
+cascoded circuit and the drawn core, extracted.
+
+Gmin and source stepping ran for minutes and failed
+   loop bench, slow, -20 C: 4 min 42 s before the fallback, and source stepping can end in the
+   zero state. Every operating-point bench now uses ``optran 1 0 0 100n 100u 20u`` (Newton from
+   the start values, then the transient search, with both steppings off), and checks VREF,
+   string_top, node_a against node_b, mirror_gate, cascode_gate, drain_b and kick after each
+   ``op``. The checks are written with ``gt`` and ``lt``, because ``<`` in a ``let`` is read as
+   a redirect, and so that a NaN fails.
+
+A dc sweep of temperature drifted off the operating point
+   drift bench: after a transient first point, each later point of ``.dc temp`` landed 0.6 to
+   15 mV from the operating point found at that temperature, and the box figure read 54 to
+   162 ppm/C. The bench now takes one checked operating point at each of the 14 temperatures.
+
+The transient benches stalled in their first operating point
+   The startup, enable, dip, startup_skew, main and supply benches start at zero supply, and
+   without 1 pS from every node their first operating point sat for minutes on the extracted
+   core's rppd bodies (7 to 20 minutes a run under load). With ``rshunt=1e12`` the four
+   start-up benches ran at every corner in 5.2 minutes on 8 cores.
+
+Slow start on a ramp at the slow corner, -20 C
+   startup bench, range 1: 27.55 us. The 10/10 um coupling capacitor against about 0.2 pF of
+   kick-device gates lifted kick to only 0.58 V, and the bias kick, sized for the first cut's
+   1 pF bias_p, barely moved the 12 pF of the long bias mirror. A 20/20 um coupling capacitor
+   gave 18.7 us. A bias kick four times stronger gave 16.1 us but overshot VREF by 28 % after
+   the enable edge at the fast corner, -20 C, range 0 (11.0 % at range 1), and twice as strong
+   by 19 % at 110 C, so the bias kick stays at two 0.15/20 um.
+
 Planted faults
 --------------
 

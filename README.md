@@ -7,91 +7,148 @@ without fuses. Its main figure is untrimmed accuracy, and matching sets every si
 bipolar core is 81 npn13G2 units (9 for Q1, 72 for Q2) inside a ring of dummies, the
 resistors are identical rppd units, and the OTA's input pair is a cross-coupled quad.
 
-This is the first cut: every block is transistors on the kit, simulated as a whole circuit
-at every corner. The core is not drawn yet, so every figure below is on the schematic.
+Every block is transistors on the kit. The core (bipolars, resistor strings, input pair and
+lag capacitors) is drawn by a klayout.db script, DRC and LVS clean, and every row of the
+sign-off runs on its extracted netlist; the other blocks are schematics.
 
 ## Block diagram
 
 ```
- VDD ──┬────────────────┬──────────────────────┬───────────────────┬──────────────┐
-       │          reuvref_mirror (gate mirror_gate, 48/6 um PMOS units)        │
-       │        M1: 4 units      M2: 1 unit      M3: 2 units                    │
-       │          │ node_a         │ node_b        │ string_top                 │
-  reuvref_bias    │                │               │                  reuvref_startup
-  (bias_n,        reuvref_core: Q1 (9 npn13G2) on node_a, R1 + Q2 (72) and R2b   │
-   bias_p)        on node_b, R2a on node_a, R3 string (tap 45 of 72 units),      │
-       │          input pair quad, node_a lag capacitor                         │
-       ▼                 │ pair_a, pair_b, tail        │ string_top, string_tap   │
-  reuvref_ota ◄──────────┘                             ▼                          │
-  (two-stage Miller, output = mirror_gate)       reuvref_select ──► VREF (5 pF + gate)
-       ▲                                                                        │
-  kick on mirror_gate, bias_p and pair_a ◄── released by Q1's current and bias_n ┘
+ VDD ──┬──────────────────┬──────────────────────────────┬──────────────────┬─────────┐
+       │        reuvref_mirror (gate mirror_gate, 48/6 um PMOS units)        │         │
+       │   M1 4 units ─ cascodes   M2 1 unit ─ cascode   M3 2 units           │         │
+       │        │ (gate cascode_gate) │ drain_b            │ string_top       │         │
+       │        │   reuvref_equaliser: drain_b held at string_top ─► cascode_gate       │
+       │        │ node_a              │ node_b             │                  │         │
+  reuvref_bias  reuvref_core (drawn): Q1 9 + Q2 72 npn13G2, R1, R2a, R2b,      │         │
+  (bias_n,      R3 string with its tap, input pair quad, node_a lag capacitor  │  reuvref_startup
+   bias_p,           │ pair_a, pair_b, tail             │ string_top, string_tap        │
+   bias_cascode)     ▼                                  ▼                              │
+       └──► reuvref_ota (two-stage Miller,       reuvref_select ──► VREF (5 pF + gate)  │
+            cascoded sink) ──► mirror_gate                                             │
+  kick on mirror_gate, bias_p and cascode_gate; driver held as a diode until the  ◄────┘
+  mirror runs; released on a copy of the mirror current, Q1's own current and bias_n
   EN, RANGE ──► reuvref_control (en_p, en_n, range_p, range_n)
 ```
 
 Each block is one hand-written SPICE subcircuit in spice/, except reuvref_core.spice, which
 spice/make_core.py types out (its arrays are regular). spice/reuvref.spice is the top level
-with pins VDD VSS EN RANGE VREF.
+with pins VDD VSS EN RANGE VREF, and holds the wire-load estimates of the nets that run
+between the core and the other blocks. layout/reuvref_core.py draws the core from the same
+counts into build/gds/reuvref_core.gds.
 
 ## Results
 
-Figures of the first cut, schematic, from the `signoff run signoff/reuvref.toml` of
-2026-12-24 on commit 1aab512 (verdict SIGNOFF OPEN: every failure is on the pending list).
-The circuit is unchanged since; the benches now share one top level with probe points and
-one set of operating-point start values, and the `signoff run` that .ci/run made on a clean
-clone of the commit holding this table gave the same figures to the precision of the table. A run writes its report to
-build/signoff/reuvref/report.json.
+Figures of the sign-off run that .ci/run made on a clean clone of commit 4642c39 on
+2026-12-25, which took 28.7 minutes: SIGNOFF OPEN for signoff/reuvref.toml (every failure is on
+the pending list) and SIGNOFF PASS for signoff/reuvref_core.toml. The source column says
+what the row simulated: the extracted core inside the schematics of the other blocks, or the
+drawn core's own checks. A run writes its report to build/signoff/reuvref/report.json and
+build/signoff/reuvref_core/report.json.
 Corners: tt (1.2 V), slow (ss, 1.08 V, wcs passives and HBT) and fast (ff, 1.32 V, bcs);
 rows over temperature at -20, 27 and 110 C at each corner, both ranges.
 
-| Row | Limit | Worst (where) | Range of values | Status |
-|---|---|---|---|---|
-| VREF error, typical corner | -1 to 1 % | -0.022 % (tt, range 1) | -0.022 to -0.016 % | met |
-| VREF error over -20 to 110 C, all corners | -3 to 3 % | 0.343 % (slow, range 0, 110 C) | -0.261 to 0.343 % | met |
-| drift, box method, each range | at most 50 ppm/C | 7.89 ppm/C (slow, range 0) | 4.27 to 7.89 ppm/C | met |
-| drift at the typical corner (stretch) | at most 25 ppm/C | 5.50 ppm/C (tt, range 1) | 5.09 to 5.50 ppm/C | met |
-| 3-sigma spread, 40 mismatch samples, 27 C | at most 3 % | 2.02 % (tt, range 1) | -2.23 to 2.02 % | met |
-| supply rejection, DC to 10 kHz | at least 40 dB | 26.7 dB (slow, range 1, 110 C) | 26.7 to 41.5 dB | missed, pending |
-| phase margin of the core loop | at least 55 deg | 67.3 deg (fast, range 0, -20 C) | 67.3 to 79.4 deg | met |
-| settling after a 10 us supply ramp | at most 20 us | 12.35 us (slow, range 1, 110 C) | 10.5 to 12.35 us | met |
-| final VREF after the ramp | 97 to 103 % | 100.34 % (slow, range 0, 110 C) | 99.74 to 100.34 % | met |
-| OTA bias current 20 us into the ramp | at least 0.2 uA | 1.44 uA (slow, range 0, -20 C) | 1.44 to 3.34 uA | met |
-| start-up cell current after release | at most 0.05 uA | 0.048 uA (fast, range 1, 110 C) | 0.017 to 0.048 uA | met |
-| settling after the enable edge | at most 20 us | 5.8 us (slow, range 1, -20 C) | 4.0 to 5.8 us | met |
-| final VREF after the enable edge | 97 to 103 % | 100.34 % (slow, range 0, 110 C) | 99.74 to 100.34 % | met |
-| supply current | at most 60 uA | 50.3 uA (tt, range 0, 110 C) | 43.3 to 50.3 uA | met |
-| model against transistors | at most 3 mV | not measured | | model not built, pending |
-| output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 249 uVrms (slow, range 1, 110 C) | 107 to 249 uVrms | missed, pending |
-| own row: final VREF, 3-sigma imbalance, -20 C | 97 to 103 % | 97.59 % (fast, enable edge, skew to node_b) | 97.59 to 100.66 % | met |
-| own row: settling, 3-sigma imbalance, -20 C | at most 20 us | 11.45 us (slow, ramp, skew to node_b) | 4.7 to 11.45 us | met |
-| own row: start-up cell current, 3-sigma imbalance | at most 0.05 uA | 0.039 uA (fast, enable edge, skew to node_a) | 0.017 to 0.039 uA | met |
+| Row | Limit | Worst (where) | Range of values | Source | Status |
+|---|---|---|---|---|---|
+| VREF error, typical corner | -1 to 1 % | -0.19 % (tt, range 1) | -0.19 to -0.19 % | extracted core | met |
+| VREF error over -20 to 110 C, all corners | -3 to 3 % | -0.73 % (fast, range 1, 110 C) | -0.73 to 0.43 % | extracted core | met |
+| drift, box method, each range | at most 50 ppm/C | 15.5 ppm/C (slow, range 0) | 6.2 to 15.5 ppm/C | extracted core | met |
+| drift of the drawn core's own configuration | at most 50 ppm/C | 15.5 ppm/C (slow, range 0) | 6.2 to 15.5 ppm/C | extracted core | met |
+| drift at the typical corner (stretch) | at most 25 ppm/C | 6.57 ppm/C (tt, range 1) | 6.16 to 6.57 ppm/C | extracted core | met |
+| 3-sigma spread, 40 mismatch samples, 27 C | at most 3 % | 1.81 % (tt, range 0) | -2.16 to 1.81 % | extracted core | met |
+| supply rejection, DC to 10 kHz | at least 40 dB | 46.5 dB at 10 kHz (slow, range 1, 110 C) | 46.5 to 65.3 dB, 48.9 dB or more at DC | extracted core | met |
+| own row: supply rejection at 1.08 and 1.32 V, every corner | at least 40 dB | 46.5 dB at 10 kHz (slow, 1.08 V, range 1, 110 C) | 46.5 to 65.3 dB | extracted core | met |
+| phase margin of the core loop | at least 55 deg | 62.5 deg (fast, range 0, -20 C) | 62.5 to 88.1 deg | extracted core | met |
+| own row: phase margin of the equaliser loop | at least 55 deg | 82.1 deg (fast, range 1, 110 C) | 82.1 to 93.1 deg | extracted core | met |
+| own row: cascode_gate in the running state | at least 0.15 V | 0.227 V (slow, range 1, -20 C) | 0.227 to 0.366 V | extracted core | met |
+| settling after a 10 us supply ramp | at most 20 us | 18.7 us (slow, range 1, -20 C) | 12.3 to 18.7 us | extracted core | met |
+| final VREF after the ramp | 97 to 103 % | 99.27 % (fast, range 1, 110 C) | 99.27 to 100.43 % | extracted core | met |
+| OTA bias current 20 us into the ramp | at least 0.2 uA | 1.83 uA (slow, range 1, -20 C) | 1.83 to 3.69 uA | extracted core | met |
+| start-up cell current after release | at most 0.05 uA | 0.026 uA (fast, range 0, 110 C) | 0.004 to 0.026 uA | extracted core | met |
+| own row: peak VREF above final after the ramp | at most 10 % | 5.25 % (fast, range 0, 27 C) | 0 to 5.25 % | extracted core | met |
+| settling after the enable edge | at most 20 us | 11.9 us (slow, range 1, -20 C) | 7.2 to 11.9 us | extracted core | met |
+| final VREF after the enable edge | 97 to 103 % | 99.27 % (fast, range 1, 110 C) | 99.27 to 100.43 % | extracted core | met |
+| own row: peak VREF above final after the enable edge | at most 10 % | 9.50 % (fast, range 0, 110 C) | 0 to 9.50 % | extracted core | met |
+| own row: VREF in power-down after EN falls | at most 5 mV | 2.18 mV (fast, range 1, 110 C) | 0.01 to 2.18 mV | extracted core | met |
+| own row: supply current in power-down | at most 1 uA | 0.69 uA (fast, range 0, 110 C) | 0.03 to 0.69 uA | extracted core | met |
+| own rows: restart after power-down (settle, final, peak) | 20 us, 97 to 103 %, 10 % | 11.5 us, 99.27 %, 9.45 % | | extracted core | met |
+| own rows: dip to 0.75 V and to 0 V, final VREF | 97 to 103 % | 99.27 % (fast, 0 V, range 1, 110 C) | 99.27 to 100.43 % | extracted core | met |
+| own row: dip, settling after the supply returns | at most 20 us | 31.1 us (slow, 0 V, range 1, -20 C) | 1.65 to 31.1 us, 2 of 36 outside | extracted core | missed, pending |
+| own row: dip, peak VREF above final | at most 10 % | 36.7 % (tt, 0.75 V, range 1, 27 C) | 0 to 36.7 %, 16 of 36 outside (all at 0.75 V) | extracted core | missed, pending |
+| supply current, typical corner | at most 60 uA | 47.0 uA (tt, range 0, 110 C) | 40.9 to 47.0 uA | extracted core | met |
+| model against transistors | at most 3 mV | not measured | | | model not built, pending |
+| output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 273 uVrms (slow, range 1, 110 C) | 111 to 273 uVrms | extracted core | missed, printed |
+| own rows: start-up with a 3-sigma imbalance (final, settle, release) | 97 to 103 %, 20 us, 0.05 uA | 97.23 %, 19.0 us, 0.008 uA | | extracted core | met |
+| DRC and LVS of the drawn core | no violation, match | no violation, 494 devices and 8 ports match | | drawn core | met |
 
 Rows not met stand in signoff/pending, which CI prints, each with its best figure and reason.
+
+reuvref has no clocked logic: EN and RANGE are decoded by the transistor inverters of
+reuvref_control, so there is no OpenROAD flow, no logic bench and no logic fault.
+
+## The drawn core
+
+layout/reuvref_core.py places the 81 npn13G2 units as a 9 by 9 array with Q1's site in the
+centre and a ring of 40 dummies whose terminals all sit on VSS, the 351 rppd units of R1,
+R2a, R2b and R3 in columns interleaved in proportion to their counts with dummy columns at
+both ends, the input pair as a cross-coupled quad with its own tie, the two node_a lag
+capacitors, and a contacted ptap ring around the whole. The arrangement is described at the
+top of the script.
+
+| Figure | Value |
+|---|---|
+| area (reuvref_core.area_um2) | 20542 um2 (172.9 by 118.8 um) |
+| wiring capacitance (reuvref_core.wiring_fF) | 730 fF |
+| DRC | no violation |
+| LVS | 494 devices and 8 ports match |
+| extracted instances | 121 npn13G2 (9 Q1, 72 Q2, 40 dummies), 408 rppd, 4 NMOS, 2 cap_cmim, one instance a unit and no m= |
+
+The extraction gives no ``selft`` parameter, so the extracted npn13G2 units carry the kit's
+self-heating, and the core's schematic keeps it too. The Miller capacitor (21.6 pF) sits in
+the OTA, which is not drawn yet, so it is not in this area. doc/reuvref_core_layout.png is
+made from the GDS by doc/plot_layout.py (`make plot`).
+
+![Drawn core](doc/reuvref_core_layout.png)
 
 ## What it needs
 
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
-- `signoff`, the machine's sign-off command: it runs the benches at every corner and holds
-  each figure to the specification's limits in signoff/reuvref.limits.toml. Its last line is
-  the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-  failed is on the pending list; that is where this first cut stands.
+- KLayout's Python module (in `$PYTHON_EXE` here) for the layout script.
+- `signoff`, the machine's sign-off command: it runs the benches at every corner, holds
+  each figure to the specification's limits (signoff/reuvref.limits.toml and
+  signoff/reuvref_core.limits.toml, copies of the locked files), and for the drawn core
+  runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is
+  signed off. SIGNOFF OPEN means that everything that failed is on the pending list; that
+  is where reuvref stands.
 - python3 and GNU make.
 
 ## Use
 
-    make          # the whole circuit at the typical corner: VREF at both ranges, supply current
-    make test     # the generator check, the project's short tests and `signoff run`, whole
+    make          # the core's GDS, then the whole circuit at the typical corner: VREF at both ranges, supply current
+    make test     # the short tests, the GDS from source and `signoff run` of both configurations, whole
+    make plot     # doc/reuvref_core_layout.png from the GDS
     make clean
 
-`signoff sim signoff/reuvref.toml BENCH --corner tt` runs one bench at one corner.
-.ci/run installs what the build uses and calls `make test`.
+`signoff sim signoff/reuvref.toml BENCH --corner tt` runs one bench at one corner, on the
+extracted core (`--schematic` for the core's schematic). .ci/run installs what the build uses
+and calls `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, the top level, and the core's generator |
-| benches/ | ngspice decks, one for each bench the specification's rows name, and startup_skew; load.spice (the next stage on VREF), reuvref_probed.spice (the top level with probe points for loop, startup, enable and startup_skew), running_state.spice (the operating-point start values) |
-| signoff/ | reuvref.toml (configuration), reuvref.limits.toml (the locked limits), pending |
-| tests/ | short tests of the core generator, and of the benches' shared netlists against the product's |
-| doc/ | design_review.rst (review findings and their fixes), design_notes.rst (failures met while building, with cause and fix) |
+| layout/ | reuvref_core.py, the klayout.db script of the core |
+| benches/ | ngspice decks, one for each bench the rows name; load.spice (the next stage on VREF), reuvref_probed.spice (the top level with probe points), running_state.spice (operating-point start values) |
+| signoff/ | reuvref.toml (every row, on the extracted core), reuvref_core.toml (the drawn core: DRC, LVS, drift), the locked limits copies, pending |
+| tests/ | short tests of the core generator, the layout plan, the benches' shared netlists and the repository; tests/faults holds the planted-bug patches |
+| doc/ | design_review.rst (review findings and their fixes), design_notes.rst (failures met while building, with cause and fix), the layout plot and its script |
+
+## Planted faults
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| r1_units_typed_wrong | R1's whole-unit count typed as 34 in place of 44 | drift |
+| ota_inputs_swapped | the OTA's input pins swapped | startup_stuck |
+| release_tied_off | the release path's bias_n device with its gate on VSS | startup_release |
+| layout_dummy_in_q2 | a dummy npn13G2 of the ring drawn as a Q2 unit | lvs of the drawn core |
