@@ -79,7 +79,7 @@ rows over temperature at -20, 27 and 110 C at each corner, both ranges.
 | model against transistors | at most 3 mV | not measured | | | model not built, pending |
 | output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 273 uVrms (slow, range 1, 110 C) | 111 to 273 uVrms | extracted core | missed, printed |
 | own rows: start-up with a 3-sigma imbalance (final, settle, release) | 97 to 103 %, 20 us, 0.05 uA | 97.23 %, 19.0 us, 0.008 uA | | extracted core | met |
-| DRC and LVS of the drawn core | no violation, match | no violation, 494 devices and 8 ports match | | drawn core | met |
+| DRC and LVS of the drawn core | no violation, match | no violation, 496 devices and 8 ports match | | drawn core | met |
 
 Rows not met stand in signoff/pending, which CI prints, each with its best figure and reason.
 
@@ -89,7 +89,7 @@ reuvref_control, so there is no OpenROAD flow, no logic bench and no logic fault
 ## The drawn core
 
 layout/reuvref_core.py places the 81 npn13G2 units as a 9 by 9 array with Q1's site in the
-centre and a ring of 40 dummies whose terminals all sit on VSS, the 351 rppd units of R1,
+centre and a ring of 40 dummies whose terminals all sit on VSS, the 353 rppd units of R1,
 R2a, R2b and R3 in columns interleaved in proportion to their counts with dummy columns at
 both ends, the input pair as a cross-coupled quad with its own tie, the two node_a lag
 capacitors, and a contacted ptap ring around the whole. The arrangement is described at the
@@ -100,8 +100,8 @@ top of the script.
 | area (reuvref_core.area_um2) | 20542 um2 (172.9 by 118.8 um) |
 | wiring capacitance (reuvref_core.wiring_fF) | 730 fF |
 | DRC | no violation |
-| LVS | 494 devices and 8 ports match |
-| extracted instances | 121 npn13G2 (9 Q1, 72 Q2, 40 dummies), 408 rppd, 4 NMOS, 2 cap_cmim, one instance a unit and no m= |
+| LVS | 496 devices and 8 ports match |
+| extracted instances (the netlist of that run) | 121 npn13G2 (9 Q1, 72 Q2, 40 dummies), 408 rppd (353 units, 55 dummies), 4 NMOS, 2 cap_cmim, one instance a unit and no m= |
 
 The extraction gives no ``selft`` parameter, so the extracted npn13G2 units carry the kit's
 self-heating, and the core's schematic keeps it too. The Miller capacitor (21.6 pF) sits in
