@@ -7,6 +7,7 @@
 .include ../spice/reuvref_control.spice
 .include ../spice/reuvref_bias.spice
 .include ../spice/reuvref_startup.spice
+.include ../spice/reuvref_headroom.spice
 .include ../spice/reuvref_mirror.spice
 .include ../spice/reuvref_equaliser.spice
 .include ../spice/reuvref_ota.spice

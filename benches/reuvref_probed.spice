@@ -11,11 +11,12 @@
 .subckt reuvref_probed VDD VSS EN RANGE VREF bias_supply startup_supply startup_ground
 xcontrol VDD VSS EN RANGE en_p en_n range_p range_n reuvref_control
 xbias bias_supply VSS en_p en_n bias_n bias_p bias_cascode reuvref_bias
-xstartup startup_supply startup_ground en_p en_n node_a bias_n mirror_gate bias_p pair_b cascode_gate reuvref_startup
+xstartup startup_supply startup_ground en_p en_n node_a node_b bias_n mirror_gate bias_p pair_b cascode_gate starve reuvref_startup
 xmirror VDD mirror_gate node_a node_b string_top en_p cascode_gate drain_b reuvref_mirror
 xequaliser VDD VSS bias_n en_p en_n drain_b string_top equaliser_out reuvref_equaliser
 xcore node_a node_b string_top string_tap pair_a pair_b tail VSS reuvref_core
 xota VDD VSS pair_a pair_b tail bias_n ota_out bias_cascode reuvref_ota
+xheadroom VDD VSS en_n bias_n string_top starve reuvref_headroom
 xselect VDD VSS range_p range_n string_top string_tap VREF reuvref_select
 
 * Wire loads of the nets that run between the core and the other blocks. The drawn core's

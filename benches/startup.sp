@@ -23,7 +23,10 @@ xload vref 0 reuvref_load
 
 * rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own;
 * without it the first operating point, at zero supply, stalled for minutes (singular matrix)
-.option method=gear reltol=1e-4 rshunt=1e12
+* trtol=1 (from 7): the enable bench stopped at the EN edge with a too-small time step in
+* the start-up cell's saturated sense unit, at the slow corner, -20 C; all four transient
+* benches take the same integration settings
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 
 .control
 set num_threads=1

@@ -31,7 +31,10 @@ xskew_a xdut.node_a skew_gate_a vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p 
 
 * rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own;
 * without it the first operating point, at zero supply, stalled for minutes (singular matrix)
-.option method=gear reltol=1e-4 rshunt=1e12
+* trtol=1 (from 7): the enable bench stopped at the EN edge with a too-small time step in
+* the start-up cell's saturated sense unit, at the slow corner, -20 C; all four transient
+* benches take the same integration settings
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 
 .control
 set num_threads=1

@@ -280,6 +280,91 @@ Slow start on a ramp at the slow corner, -20 C
    the enable edge at the fast corner, -20 C, range 0 (11.0 % at range 1), and twice as strong
    by 19 % at 110 C, so the bias kick stays at two 0.15/20 um.
 
+Supply dip and the skewed enable
+--------------------------------
+
+These notes come from ``signoff sim`` runs of the dip, startup, enable and startup_skew
+benches on the schematic at the point named, unless a note names the extracted core or a
+copy of a run's deck. Each figure is the row's worst over the points run.
+
+Slow return from a dip to 0 V
+   dip bench, slow, -20 C, range 1: VREF settled 32 us after the supply returned, against
+   20 us. On the falling edge the coupling capacitor pushed kick from ground to -0.58 V, where
+   only the drain junctions stopped it, and on the return kick rose to only 0.45 V (0.8 of VDD
+   from a precharged 0 V), so the kick devices barely conducted. An NMOS with its gate on VSS
+   now stops kick about a threshold below ground (-0.18 V at the bottom): 12.9 us.
+
+Overshoot after a dip to 0.75 V
+   dip bench, tt, 27 C, range 1: 36.6 %, and 16 of 18 points over 10 % (the extracted core in
+   the ``signoff run`` of commit 4642c39: 36.7 % at worst). At the bottom the mirror runs in
+   triode, the loop asks for more current, and over the 5 us there the Miller capacitor winds
+   mirror_gate 0.11 V past its running VSG (0.155 V across the capacitor against 0.032 V
+   running). On the 1 us return the first stage slews that back at 4 uA into 21.6 pF, about
+   0.2 V/us, and the excess current charges the 5 pF load, so VREF follows VDD up. The attempts,
+   in order:
+
+   1. 1 to 2 pF from VDD to mirror_gate (first cut): no change, because the Miller loop holds
+      mirror_gate at high frequency.
+   2. A monitor on string_tap that switched the OTA's tail off while the supply was low:
+      40.0 %. The frozen loop could not take the return's overshoot back, and the overshoot
+      itself held string_tap high, so the freeze outlasted the dip.
+   3. A one-way slew boost, an unbalanced pair on node_a and node_b pulling pair_b down
+      through a mirror: 23 to 28 % with boost devices of 4 to 12 um; at 24 um it drove the core
+      past its final state into the zero state (16 % final).
+   4. The anti-windup switch described below: at most 4.1 % on the 0.75 V dips at every
+      corner (schematic) before the monitor's currents were cut for supply rejection.
+
+   Diagnosis runs on copies of the deck, tt, 27 C, range 1: an ideal clamp of the Miller
+   capacitor's voltage at 0.05, 0.065 and 0.08 V gave 7.9, 15.1 and 20.0 %, so the windup has
+   to stay within about 20 mV of the running value, and that value moves from 0.016 to 0.040 V
+   over the corners; a first-stage tail of 2, 3 and 4 times 4 uA gave 24.6, 14.3 and 6.1 %;
+   an ideal supply detector that pulled the start-up cell's sense node low below 0.9, 0.95 or
+   1.0 V gave 1.0, 0.14 and 0 %. So the loop must not wind up while the mirror has no room.
+
+The anti-windup switch
+   reuvref_headroom compares M3's source-drain voltage against a PMOS diode at VDD, through a
+   sense PMOS whose source sits on string_top; starve rises once the voltage falls under about
+   0.13 V (tt, 27 C). Its first output was an NMOS pair with a PMOS mirror, which could not
+   work with its inputs at VDD when VDD was 0.75 V, and a sense device on the diode's gate
+   fixed that. What starve acts on:
+
+   - Pulling sense low, so that the diode switch and the brake of the start-up cell act: 5.1 %
+     at tt, 27 C, then 13.3 % at worst over the corners, and the ramp start-up at the slow
+     corner, -20 C took 22.65 us, because the monitor acted during the ramp too. Disarmed
+     while kick is high: 19.2 us, but 14.4 % at the slow corner, 27 C, range 0, because at
+     0.75 V the PMOS diode switch has little gate drive; and its leakage onto sense put the
+     enable peak at 10.3 % (fast, 110 C, range 0, against 8.3 % without it).
+   - An NMOS from pair_b to mirror_gate, gated by starve, alone: the driver is a diode while
+     starved, and the capacitor holds no wound-up charge. At most 4.1 % on the 0.75 V dips.
+
+Supply rejection lost to the monitor
+   psrr bench, slow, 110 C, range 1: 27.2 dB. The sense device drew about 40 nA from
+   string_top in the running state, exponential in VDD - string_top, which makes a current
+   from the supply into the string. With the diode at 1/8 of a bias unit, the sense device
+   four times wider and 1/16 of a bias unit against it, it drew 1.7 nA (fast, 110 C, 1.08 V,
+   range 1; 44.3 dB at DC there). With a sense device of the diode's own size and a sink of
+   four 0.3/36 um devices in series (about 2 nA), the threshold ratio stays 64 and the worst
+   supply rejection is 46.0 dB (fast, 110 C, 1.08 V, range 1) against 47.3 dB without the
+   monitor. A smaller sink would release starve too slowly after the dip.
+
+Enable with an imbalance into node_b stuck at 42 %
+   startup_skew bench, slow, -20 C, skew into node_b, enable edge: VREF stayed at 42.3 % with
+   kick high and 2.33 uA in the release path, on the schematic of commit a0af307 (the
+   extracted core passed at 97.23 % in the ``signoff run`` of commit 4642c39). Below Q1's
+   turn-on node_a equals node_b, and the imbalance held the OTA against the kick, with sense
+   at the copy's threshold. A tilt of about 8 nA out of node_b while kick is high gives 13 us
+   there; stronger tilts raised the enable peak at the fast corner, 110 C, range 0 to 14 %
+   (a 0.5/4 um sink) and 10.4 % (0.3/8 um).
+
+Time step too small as EN fell, again
+   enable bench, slow, -20 C: after the tilt and the anti-windup switch were added, the run at
+   range 0 stopped at the EN edge with a time step too small in the start-up cell's sense
+   unit, which sits saturated (collector at kick, 6 mV) while running. Removing any one of the
+   new devices let it pass, and a power-down switch on the unit's collector moved the stop to
+   range 1, so it was the integration and not one device. ``trtol=1`` (from 7) in the four
+   transient benches passes every point; the four benches on the extracted core at every
+   corner took 5.6 minutes on 8 cores with it.
+
 Planted faults
 --------------
 

@@ -245,9 +245,14 @@ fixes are in README.md and the design notes, each with the run that made it.
      - A shallow dip that the bias cell survives fires no kick, and the starved loop opens
        the mirror's VSG, so VREF overshoots on the return.
      - serious
-     - Not fixed. The dip bench measures it, and its peak row is on the pending list with
-       the attempts made and their figures.
-     - own rows dip_settle, dip_stuck, dip_peak at 0.75 V and 0 V
+     - reuvref_headroom compares M3's source-drain voltage with a PMOS diode at VDD and
+       raises starve under about 0.13 V; starve ties pair_b to mirror_gate through an NMOS in
+       reuvref_startup, so the driver is a diode and the Miller capacitor does not wind up
+       while the mirror has no room. It is disarmed while kick is high. A floor on kick keeps
+       the 0 V dip's falling edge from pushing kick below ground. The attempts before it are
+       in the design notes.
+     - own rows dip_settle, dip_stuck, dip_peak at 0.75 V and 0 V, every corner, on the
+       extracted core; psrr_supply_ends for the monitor's current into the string
    * - 21
      - The long bias mirror slows the bias cell's start, and gating the core kick by bias_n
        made the overshoot worse.
@@ -286,5 +291,6 @@ fixes are in README.md and the design notes, each with the run that made it.
        startup_release does not read.
      - minor
      - Every kick and pull-down device, the cascode_gate pull-down among them, sits in
-       reuvref_startup.
+       reuvref_startup. The headroom monitor's sense device draws from string_top only, under
+       0.5 nA while running (see its file).
      - startup_release

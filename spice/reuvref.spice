@@ -3,11 +3,12 @@
 .subckt reuvref VDD VSS EN RANGE VREF
 xcontrol VDD VSS EN RANGE en_p en_n range_p range_n reuvref_control
 xbias VDD VSS en_p en_n bias_n bias_p bias_cascode reuvref_bias
-xstartup VDD VSS en_p en_n node_a bias_n mirror_gate bias_p pair_b cascode_gate reuvref_startup
+xstartup VDD VSS en_p en_n node_a node_b bias_n mirror_gate bias_p pair_b cascode_gate starve reuvref_startup
 xmirror VDD mirror_gate node_a node_b string_top en_p cascode_gate drain_b reuvref_mirror
 xequaliser VDD VSS bias_n en_p en_n drain_b string_top cascode_gate reuvref_equaliser
 xcore node_a node_b string_top string_tap pair_a pair_b tail VSS reuvref_core
 xota VDD VSS pair_a pair_b tail bias_n mirror_gate bias_cascode reuvref_ota
+xheadroom VDD VSS en_n bias_n string_top starve reuvref_headroom
 xselect VDD VSS range_p range_n string_top string_tap VREF reuvref_select
 
 * Wire loads of the nets that run between the core and the other blocks. The drawn core's

@@ -1,6 +1,6 @@
 * reuvref_startup: kick for the core and the bias cell, released on the mirror current and Q1's own
 
-.subckt reuvref_startup VDD VSS en_p en_n node_a bias_n mirror_gate bias_p pair_b cascode_gate
+.subckt reuvref_startup VDD VSS en_p en_n node_a node_b bias_n mirror_gate bias_p pair_b cascode_gate starve
 
 * Kick precharge while EN is low, and supply coupling for a ramp with EN tied high. The
 * coupling is 20/20 um (about 0.6 pF) so that a ramp lifts kick to about 0.8 of VDD, near the
@@ -9,6 +9,14 @@
 * (range 1, bias kick of 0.15/20 um).
 xprecharge kick en_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcouple VDD kick cap_cmim w=20u l=20u
+
+* Floor on kick. When the supply falls from the running state, kick sits near ground and the
+* coupling above pushes it to -0.58 V, where only the drain junctions stop it; it then came
+* back to 0.45 V on the supply's return instead of about 0.8 of VDD, the kick devices barely
+* conducted, and VREF settled 32 us after a dip to 0 V (slow, -20 C, range 1). With its gate
+* on VSS this device is off while kick is above ground and conducts once kick falls below it
+* by its threshold; it lifted kick to -0.18 V at the bottom and the settle to 12.9 us.
+xfloor kick VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Restore pull-up. A 1/530 copy of the bias cell's PMOS (5 to 10 nA) recharges kick if the
 * core falls back after release; it flows through the release path for good, so it is small.
@@ -66,8 +74,39 @@ xsense collector node_a release VSS npn13G2 Nx=1 selft=0
 xrelease_bias release bias_n VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Power-down. The long switch on sense keeps its leakage out of the release row at 110 C.
+* The sense unit's collector floats in power-down once sense has fallen; after the tilt and
+* the anti-windup switch were added, the enable bench stopped there as EN fell (time step too
+* small in this npn13G2, slow, -20 C, range 0), so it gets a switch to ground as well.
 xoff_release release en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xoff_collector collector en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xoff_sense sense en_n VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* Anti-windup while the mirror has no headroom. When the supply falls to about 0.75 V the
+* mirror runs in triode, the loop asks for more current and the Miller capacitor winds
+* mirror_gate 0.11 V past its running VSG (tt, 27 C); on the supply's return that excess
+* drove VREF 36.6 % high. While reuvref_headroom raises starve, this switch ties pair_b to
+* mirror_gate, so the driver is a diode at the sink's current and the capacitor holds no
+* wound-up charge. An NMOS, because pair_b and mirror_gate sit near 0.3 V at the bottom of
+* the dip, where the PMOS diode switch above has no gate drive. Pulling sense low instead
+* (the diode switch and the brake) left 9.3 % and its leakage put the enable peak at 10.3 %
+* (fast, 110 C, range 0).
+xshort pair_b starve mirror_gate VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Disarm while kicking. During a ramp with EN tied high the supply is near string_top for
+* microseconds; armed then (in the build that pulled sense low), the ramp start-up at the
+* slow corner, -20 C took 22.65 us against 19.2 us, so the monitor acts only after release.
+xdisarm starve kick VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Tilt while kicking: about 8 nA out of node_b (1/107 of a bias unit) until kick falls. With
+* a 3-sigma imbalance into node_b (the startup_skew bench), the enable at the slow corner,
+* -20 C stayed at 42 % of nominal with kick high: below Q1's turn-on node_a equals node_b, and
+* the imbalance held the OTA against the kick. The tilt takes it to the final value in 13 us.
+* Stronger tilts overshot the enable edge at the fast corner, 110 C, range 0: 14 % with a
+* 0.5/4 um sink and 10.4 % with 0.3/8 um. Two kick-gated devices in series keep their leakage
+* out of the release row.
+xtilt_1 node_b kick tilt_1 VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtilt_2 tilt_1 kick tilt VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtilt_sink tilt bias_n VSS VSS sg13_lv_nmos w=0.3u l=32u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 xwire_kick kick VSS cparasitic c=10f
 

@@ -28,6 +28,8 @@ sign-off runs on its extracted netlist; the other blocks are schematics.
             cascoded sink) ──► mirror_gate                                             │
   kick on mirror_gate, bias_p and cascode_gate; driver held as a diode until the  ◄────┘
   mirror runs; released on a copy of the mirror current, Q1's own current and bias_n
+  reuvref_headroom: VDD - string_top under about 0.13 V ──► starve, which ties pair_b to
+  mirror_gate in reuvref_startup (no Miller wind-up while the mirror has no room)
   EN, RANGE ──► reuvref_control (en_p, en_n, range_p, range_n)
 ```
 
