@@ -292,7 +292,7 @@ Slow return from a dip to 0 V
    20 us. On the falling edge the coupling capacitor pushed kick from ground to -0.58 V, where
    only the drain junctions stopped it, and on the return kick rose to only 0.45 V (0.8 of VDD
    from a precharged 0 V), so the kick devices barely conducted. An NMOS with its gate on VSS
-   now stops kick about a threshold below ground (-0.18 V at the bottom): 12.9 us.
+   now stops kick about a threshold below ground: 12.9 us.
 
 Overshoot after a dip to 0.75 V
    dip bench, tt, 27 C, range 1: 36.6 %, and 16 of 18 points over 10 % (the extracted core in
@@ -312,7 +312,8 @@ Overshoot after a dip to 0.75 V
       through a mirror: 23 to 28 % with boost devices of 4 to 12 um; at 24 um it drove the core
       past its final state into the zero state (16 % final).
    4. The anti-windup switch described below: at most 4.1 % on the 0.75 V dips at every
-      corner (schematic) before the monitor's currents were cut for supply rejection.
+      corner before the monitor's currents were cut for supply rejection, and at most 5.5 %
+      with them cut (schematic); the dip rows of the extracted core are in README.md.
 
    Diagnosis runs on copies of the deck, tt, 27 C, range 1: an ideal clamp of the Miller
    capacitor's voltage at 0.05, 0.065 and 0.08 V gave 7.9, 15.1 and 20.0 %, so the windup has

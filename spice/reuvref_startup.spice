@@ -15,7 +15,7 @@ xcouple VDD kick cap_cmim w=20u l=20u
 * back to 0.45 V on the supply's return instead of about 0.8 of VDD, the kick devices barely
 * conducted, and VREF settled 32 us after a dip to 0 V (slow, -20 C, range 1). With its gate
 * on VSS this device is off while kick is above ground and conducts once kick falls below it
-* by its threshold; it lifted kick to -0.18 V at the bottom and the settle to 12.9 us.
+* by its threshold; with it that settle was 12.9 us.
 xfloor kick VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Restore pull-up. A 1/530 copy of the bias cell's PMOS (5 to 10 nA) recharges kick if the
@@ -75,8 +75,9 @@ xrelease_bias release bias_n VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.6
 
 * Power-down. The long switch on sense keeps its leakage out of the release row at 110 C.
 * The sense unit's collector floats in power-down once sense has fallen; after the tilt and
-* the anti-windup switch were added, the enable bench stopped there as EN fell (time step too
-* small in this npn13G2, slow, -20 C, range 0), so it gets a switch to ground as well.
+* the anti-windup switch were added, the enable bench stopped as EN fell (time step too small
+* in this npn13G2). This switch to ground (finding 23) did not cure that; the integration
+* settings of the benches did (design notes).
 xoff_release release en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xoff_collector collector en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xoff_sense sense en_n VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -87,8 +88,8 @@ xoff_sense sense en_n VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051
 * drove VREF 36.6 % high. While reuvref_headroom raises starve, this switch ties pair_b to
 * mirror_gate, so the driver is a diode at the sink's current and the capacitor holds no
 * wound-up charge. An NMOS, because pair_b and mirror_gate sit near 0.3 V at the bottom of
-* the dip, where the PMOS diode switch above has no gate drive. Pulling sense low instead
-* (the diode switch and the brake) left 9.3 % and its leakage put the enable peak at 10.3 %
+* the dip, where the PMOS diode switch above has no gate drive. Pulling sense low as well
+* (the diode switch and the brake) left 9.3 %, and its leakage put the enable peak at 10.3 %
 * (fast, 110 C, range 0).
 xshort pair_b starve mirror_gate VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
