@@ -303,8 +303,8 @@ Overshoot after a dip to 0.75 V
    0.2 V/us, and the excess current charges the 5 pF load, so VREF follows VDD up. The attempts,
    in order:
 
-   1. 1 to 2 pF from VDD to mirror_gate (first cut): no change, because the Miller loop holds
-      mirror_gate at high frequency.
+   1. 1 to 2 pF from VDD to mirror_gate (first cut): no change. The likely reason, not
+      checked by a run: the Miller loop keeps mirror_gate's impedance low at high frequency.
    2. A monitor on string_tap that switched the OTA's tail off while the supply was low:
       40.0 %. The frozen loop could not take the return's overshoot back, and the overshoot
       itself held string_tap high, so the freeze outlasted the dip.
@@ -325,9 +325,10 @@ Overshoot after a dip to 0.75 V
 The anti-windup switch
    reuvref_headroom compares M3's source-drain voltage against a PMOS diode at VDD, through a
    sense PMOS whose source sits on string_top; starve rises once the voltage falls under about
-   0.13 V (tt, 27 C). Its first output was an NMOS pair with a PMOS mirror, which could not
-   work with its inputs at VDD when VDD was 0.75 V, and a sense device on the diode's gate
-   fixed that. What starve acts on:
+   0.13 V (tt, 27 C). Its first two forms were an NMOS pair with a PMOS load, whose inputs sat
+   near VDD: at 0.75 V the output swing was too small, and it fired late or not at all (23.5
+   and 36.7 % at tt, 27 C, range 1). The sense device on the diode's gate fixed that. What
+   starve acts on:
 
    - Pulling sense low, so that the diode switch and the brake of the start-up cell act: 5.1 %
      at tt, 27 C, then 13.3 % at worst over the corners, and the ramp start-up at the slow
@@ -339,9 +340,10 @@ The anti-windup switch
      starved, and the capacitor holds no wound-up charge. At most 4.1 % on the 0.75 V dips.
 
 Supply rejection lost to the monitor
-   psrr bench, slow, 110 C, range 1: 27.2 dB. The sense device drew about 40 nA from
-   string_top in the running state, exponential in VDD - string_top, which makes a current
-   from the supply into the string. With the diode at 1/8 of a bias unit, the sense device
+   psrr bench, slow, 110 C, range 1: 27.2 dB, with a sense device of 16/2 um against a diode
+   at one bias unit and a sink of 1/16 of one. The sense device draws from string_top in the
+   running state a current exponential in VDD - string_top, a path from the supply into the
+   string (that current was not measured in this build). With the diode at 1/8 of a bias unit, the sense device
    four times wider and 1/16 of a bias unit against it, it drew 1.7 nA (fast, 110 C, 1.08 V,
    range 1; 44.3 dB at DC there). With a sense device of the diode's own size and a sink of
    four 0.3/36 um devices in series (about 2 nA), the threshold ratio stays 64 and the worst
