@@ -12,7 +12,7 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists gds plot typical test signoff pending unit check-core clean
+.PHONY: all netlists gds plot typical model model-test test signoff pending unit check-core clean
 
 all: typical
 
@@ -35,7 +35,41 @@ typical: netlists gds
 	$(SIGNOFF) sim $(CONFIG) main supply --corner tt --at temp=27 --samples 0 -j $(JOBS) --out build/typical \
 	  | grep -E '^(main|supply) '
 
-test: unit gds signoff
+# Real-number model: the probe that the model bench runs and the two testbenches. The
+# testbenches run on MODEL_COEFFICIENTS and on a hand-made file in which every term is nonzero.
+MODEL_COEFFICIENTS ?= tests/cases/model_test.coef
+MODEL_CUBIC_COEFFICIENTS := tests/cases/model_cubic.coef
+VERILATOR := verilator --binary --timing -Wall -Wno-ZERODLY -j 2
+
+model: build/model/probe/reuvref_probe build/model/tb/reuvref_tb
+
+build/model/probe/reuvref_probe: model/reuvref.sv model/reuvref_probe.sv
+	@mkdir -p $(@D)/obj
+	$(VERILATOR) --top-module reuvref_probe --Mdir $(@D)/obj -o ../$(@F) $^
+
+build/model/tb/reuvref_tb: model/reuvref.sv model/reuvref_tb.sv model/reuvref_expected.svh
+	@mkdir -p $(@D)/obj
+	$(VERILATOR) -Imodel --top-module reuvref_tb --Mdir $(@D)/obj -o ../$(@F) model/reuvref.sv model/reuvref_tb.sv
+
+build/model/unknown/reuvref_unknown_tb.vvp: model/reuvref.sv model/reuvref_unknown_tb.sv model/reuvref_expected.svh
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -I model -o $@ model/reuvref.sv model/reuvref_unknown_tb.sv
+
+# A run passes on its exit status and its own summary line with no failures, so a run that
+# stops before the summary fails too
+model_summary = grep -Eq '^$(1): [1-9][0-9]* checks, 0 failures$$' $(2) \
+	|| { echo "model-test: $(2) has no summary line with 0 failures" >&2; exit 1; }
+
+model-test: build/model/tb/reuvref_tb build/model/unknown/reuvref_unknown_tb.vvp $(MODEL_COEFFICIENTS) $(MODEL_CUBIC_COEFFICIENTS)
+	build/model/tb/reuvref_tb +verilator+quiet +reuvref_coefficients=$(MODEL_COEFFICIENTS) | tee build/model/tb/run.log
+	$(call model_summary,reuvref_tb,build/model/tb/run.log)
+	build/model/tb/reuvref_tb +verilator+quiet +reuvref_coefficients=$(MODEL_CUBIC_COEFFICIENTS) | tee build/model/tb/run_cubic.log
+	$(call model_summary,reuvref_tb,build/model/tb/run_cubic.log)
+	@echo "model-test: the model's ERROR reports of an unknown EN or RANGE below are expected"
+	vvp -n build/model/unknown/reuvref_unknown_tb.vvp +reuvref_coefficients=$(MODEL_COEFFICIENTS) | tee build/model/unknown/run.log
+	$(call model_summary,reuvref_unknown_tb,build/model/unknown/run.log)
+
+test: unit model-test gds signoff
 
 unit: check-core
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -49,7 +83,7 @@ pending:
 	@cat signoff/pending
 
 # Both configurations run, and either one failing fails the target
-signoff: netlists gds pending
+signoff: netlists gds model pending
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
