@@ -127,14 +127,24 @@ made from the GDS by doc/plot_layout.py (`make plot`).
   runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list; that
   is where reuvref stands.
+- Verilator (5.046 here) and Icarus Verilog (13.0 here) for the real-number model and its
+  testbenches.
 - python3 and GNU make.
 
 ## Use
 
-    make          # the core's GDS, then the whole circuit at the typical corner: VREF at both ranges, supply current
-    make test     # the short tests, the GDS from source and `signoff run` of both configurations, whole
-    make plot     # doc/reuvref_core_layout.png from the GDS
+    make             # the core's GDS, then the whole circuit at the typical corner: VREF at both ranges, supply current
+    make model       # the model bench's probe and the model's testbench, built with Verilator
+    make model-test  # the model's testbenches (Verilator and Icarus Verilog)
+    make test        # the short tests, the model's testbenches, the GDS from source and `signoff run` of both configurations, whole
+    make plot        # doc/reuvref_core_layout.png from the GDS
     make clean
+
+`make model-test MODEL_COEFFICIENTS=FILE` runs the testbenches on another coefficient file
+(tests/cases/model_test.coef by default). The Verilator testbench also runs on
+tests/cases/model_cubic.coef, in which every term is nonzero. Each run compares VREF with the
+equation worked out from the same file and ends with a line such as
+"reuvref_tb: 338 checks, 0 failures".
 
 `signoff sim signoff/reuvref.toml BENCH --corner tt` runs one bench at one corner, on the
 extracted core (`--schematic` for the core's schematic). .ci/run installs what the build uses
@@ -147,8 +157,9 @@ and calls `make test`.
 | spice/ | one subcircuit a file, the top level, and the core's generator |
 | layout/ | reuvref_core.py, the klayout.db script of the core |
 | benches/ | ngspice decks, one for each bench the rows name; load.spice (the next stage on VREF), reuvref_probed.spice (the top level with probe points), running_state.spice (operating-point start values) |
+| model/ | reuvref.sv (the real-number model), reuvref_probe.sv (the model bench's driver), reuvref_tb.sv (the self-checking Verilator testbench), reuvref_unknown_tb.sv (unknown EN and RANGE, run in Icarus Verilog), reuvref_expected.svh (the testbenches' own coefficient reader and equation) |
 | signoff/ | reuvref.toml (every row, on the extracted core), reuvref_core.toml (the drawn core: DRC, LVS, drift), the locked limits copies, pending |
-| tests/ | short tests of the core generator, the layout plan, the benches' shared netlists and the repository; tests/faults holds the planted-bug patches |
+| tests/ | short tests of the core generator, the layout plan, the benches' shared netlists, the repository and the model's handling of bad coefficient files; tests/cases holds the hand-made coefficient files of the model's testbenches, tests/faults the planted-bug patches |
 | doc/ | design_review.rst (review findings and their fixes), design_notes.rst (failures met while building, with cause and fix), the layout plot and its script |
 
 ## Planted faults
