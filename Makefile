@@ -12,7 +12,7 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists gds plot typical model model-test test signoff pending unit check-core clean
+.PHONY: all netlists gds plot typical model model-test coefficients test signoff pending unit check-core clean
 
 all: typical
 
@@ -37,7 +37,7 @@ typical: netlists gds
 
 # Real-number model: the probe that the model bench runs and the two testbenches. The
 # testbenches run on MODEL_COEFFICIENTS and on a hand-made file in which every term is nonzero.
-MODEL_COEFFICIENTS ?= tests/cases/model_test.coef
+MODEL_COEFFICIENTS ?= model/reuvref_tt.coef
 MODEL_CUBIC_COEFFICIENTS := tests/cases/model_cubic.coef
 VERILATOR := verilator --binary --timing -Wall -Wno-ZERODLY -j 2
 
@@ -68,6 +68,21 @@ model-test: build/model/tb/reuvref_tb build/model/unknown/reuvref_unknown_tb.vvp
 	@echo "model-test: the model's ERROR reports of an unknown EN or RANGE below are expected"
 	vvp -n build/model/unknown/reuvref_unknown_tb.vvp +reuvref_coefficients=$(MODEL_COEFFICIENTS) | tee build/model/unknown/run.log
 	$(call model_summary,reuvref_unknown_tb,build/model/unknown/run.log)
+
+# Coefficient files for full-chip simulation, one for each corner at its own temperature,
+# from the model bench. They are committed, so rerun this after a change of the circuit.
+CORNER_TEMPERATURES := tt:27 slow:-20 fast:110
+
+coefficients: netlists gds model
+	for pair in $(CORNER_TEMPERATURES); do \
+	  corner=$${pair%%:*}; temperature=$${pair#*:}; \
+	  rm -rf build/coefficients/$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at temp=$$temperature --at range=1 \
+	    --out build/coefficients/$$corner -j 1 | grep '^model ' || exit 1; \
+	  found=$$(ls build/coefficients/$$corner/spec/model/*/reuvref.coef) || exit 1; \
+	  { echo "# Copied by make coefficients from a signoff sim run of commit $$(git describe --always --dirty)"; \
+	    cat $$found; } > model/reuvref_$$corner.coef.partial && mv model/reuvref_$$corner.coef.partial model/reuvref_$$corner.coef; \
+	done
 
 test: unit model-test gds signoff
 

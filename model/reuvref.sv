@@ -6,11 +6,12 @@
 //
 // The coefficients are read from a file written by benches/model.py at one corner. It fits
 // each temperature term as a cubic in (T - temp_ref_c) to simulations of the core alone and
-// the mirror alone at -40, -12.5, 15, 42.5, 70, 97.5 and 125 C, and takes the supply
-// sensitivity, start-up level, delay and time constant from one transient of the whole
-// circuit at the file's fit temperature (a supply ramp, an enable edge and a supply step).
-// The overshoot of the start-up (up to 8 % of final) and the output's own RC are not
-// modelled; a RANGE change while running moves VREF at once.
+// the mirror alone at -40, -12.5, 15, 42.5, 70, 97.5 and 125 C and the corner's supply. The
+// delay and time constant come from an enable edge of the whole circuit at the file's fit
+// temperature, and the start-up level and the supply sensitivity from a supply ramp with a
+// 0.1 V step in a second run. The start-up overshoot (up to 8 % of final) and the output's
+// own RC are not modelled. A RANGE change while running moves VREF at once, and EN or RANGE
+// coming back from an unknown value with EN high starts the reference again.
 `timescale 1ns / 1ps
 
 module reuvref #(
@@ -109,11 +110,35 @@ module reuvref #(
     return values[index_of(name)];
   endfunction
 
+  // A decimal number: sign, digits with at most one point, then an optional exponent
   function automatic bit is_number(string text);
-    for (int k = 0; k < text.len(); k++)
-      if (!((text[k] >= "0" && text[k] <= "9") || text[k] == "+" || text[k] == "-" ||
-            text[k] == "." || text[k] == "e" || text[k] == "E")) return 1'b0;
-    return 1'b1;
+    int k, digits;
+    k = 0;
+    digits = 0;
+    if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
+    while (k < text.len() && text[k] >= "0" && text[k] <= "9") begin
+      k++;
+      digits++;
+    end
+    if (k < text.len() && text[k] == ".") begin
+      k++;
+      while (k < text.len() && text[k] >= "0" && text[k] <= "9") begin
+        k++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 1'b0;
+    if (k < text.len() && (text[k] == "e" || text[k] == "E")) begin
+      k++;
+      digits = 0;
+      if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
+      while (k < text.len() && text[k] >= "0" && text[k] <= "9") begin
+        k++;
+        digits++;
+      end
+      if (digits == 0) return 1'b0;
+    end
+    return k == text.len();
   endfunction
 
   task automatic load_coefficients();
