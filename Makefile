@@ -74,13 +74,14 @@ model-test: build/model/tb/reuvref_tb build/model/unknown/reuvref_unknown_tb.vvp
 CORNER_TEMPERATURES := tt:27 slow:-20 fast:110
 
 coefficients: netlists gds model
+	commit=$$(git describe --always --dirty); \
 	for pair in $(CORNER_TEMPERATURES); do \
 	  corner=$${pair%%:*}; temperature=$${pair#*:}; \
 	  rm -rf build/coefficients/$$corner; \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at temp=$$temperature --at range=1 \
 	    --out build/coefficients/$$corner -j 1 | grep '^model ' || exit 1; \
 	  found=$$(ls build/coefficients/$$corner/spec/model/*/reuvref.coef) || exit 1; \
-	  { echo "# Copied by make coefficients from a signoff sim run of commit $$(git describe --always --dirty)"; \
+	  { echo "# Copied by make coefficients from a signoff sim run of commit $$commit"; \
 	    cat $$found; } > model/reuvref_$$corner.coef.partial && mv model/reuvref_$$corner.coef.partial model/reuvref_$$corner.coef; \
 	done
 
