@@ -375,3 +375,59 @@ One R1 unit missing passes the drift row
    With R1 at 43 units in place of 44 (first cut), the drift bench gave 27.8 to 36.1 ppm/C over
    the three corners, inside the 50 ppm/C row, so a slip of one unit is not caught by drift.
    The planted slip types 34 whole units in place of 44, which gave 355 ppm/C at tt, range 1.
+
+Model bench
+-----------
+
+All runs in this section are ``signoff sim signoff/reuvref.toml model`` on the extracted core,
+on the working tree of the day before commit 1268409 unless a commit is named.
+
+A behavioural loop around the core fell to the zero state
+   The first core-alone deck closed the loop with a behavioural amplifier (node_a equal to
+   node_b, branch currents 4:1). Its dc sweep of temperature found the running state at
+   -40 C and the zero state (3.7 pA) from -25 C on, and one version took 100 s. The bandgap's
+   zero state is a solution of that loop as well. The bench now drives both branch nodes at
+   one voltage, sweeps it over 60 mV around a first guess at each fit temperature (temperature
+   the inner sweep, 3.3 s in all), and finds the root of I_A/I_B = 4 by a cubic through the
+   four points around the crossing.
+
+The input pair's gate current at the fast corner
+   With the pair's drains and tail at ground, the model missed the transistors by 2.66 mV at
+   the fast corner, -20 C, range 1 (1.57 mV at range 0), against 0.2 to 0.8 mV elsewhere.
+   Biased near its running point (drains 0.41 V below the supply, tail 0.36 V below the
+   gates), the core alone gave 2.15 mV less at the top of the string there. The tail's bias
+   moved it by 0.03 mV for 60 mV and the drains not at all. Over the 24 runs the largest
+   error is now 0.48 mV (fast, -20 C, range 1).
+
+The equaliser fixture found a wrong state
+   The mirror-alone deck holds drain_b at string_top with a second behavioural loop. Its sign
+   was wrong, and at tt the dc sweep found drain_b 77 mV below string_top at -12.5 and 15 C
+   (mirror ratio 1.6). With the sign mended, the copy with the R1 slip (a planted fault) found
+   a state with a gate far beyond the rails at 97.5 C. Both loop outputs are now held within
+   the rails, and the bench stops with an error unless M2's current is within 0.1 % of its
+   target and drain_b within 1 mV of string_top at every fit temperature.
+
+Supply sensitivity from an unsettled reference
+   A 0.1 V supply step 15 us after the enable edge gave 5.7e-4 /V at tt, 27 C, range 1,
+   against 3.9e-4 /V between 1.08 and 1.32 V in the comparison run: the reference had not
+   settled to 10 uV. The step now comes 30 us after the supply ramp, which gave 2.8e-4 /V.
+   The step changes VREF by only 20 to 50 uV, so the figure scatters by about 2e-4 /V with
+   reltol 1e-4. That is worth under 0.05 mV at the far supply end.
+
+One start-up transient with EN toggled took 27 s
+   The first fit run held the ramp, an EN pulse and the supply step in 115 us with
+   ``trtol=1``; it took 27 s of the run's 64 s. The enable edge now has a 25 us run of its
+   own from a powered-down operating point, and the ramp and step another of 60 us, both
+   with the default trtol: 13 s together, 26 s for the whole run at tt.
+
+The agreement was refused as lacking its prefix
+   signoff took error_mv = 0.0396 at the slow corner for a figure printed without its unit's
+   prefix. The bench lists error_mv and vref_pct in ``as_printed``.
+
+Two simulators, two readers
+   Verilator's ``$sscanf`` returns -1 when a line ends before its last conversion, although
+   the earlier ones matched, and Icarus Verilog 13 has no associative arrays, no unpacked
+   array parameters and no ``inside``. The model's reader splits each line into strings and
+   checks the value's form itself. Its first check let ``0.0863.5`` through as 0.0863
+   (found by the model's testbench); it now reads a sign, digits with one point and an
+   optional exponent, and nothing else.

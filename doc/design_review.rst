@@ -294,3 +294,71 @@ fixes are in README.md and the design notes, each with the run that made it.
        reuvref_startup. The headroom monitor's sense device draws from string_top only, under
        0.5 nA while running (see its file).
      - startup_release
+
+Fourth review: the model, its bench and the datasheet
+-----------------------------------------------------
+
+The plan of the real-number model, its bench and the datasheet was read against concrete
+cases before and while the model bench was built, with trial runs of the bench at every
+corner. Each line is a fault shown with its failing case. The runs are listed in the design
+notes (Model bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The core alone with its input pair unbiased misses the pair's gate current: at the
+       fast corner, -20 C, range 1 the model was 2.66 mV off the transistors, against 3 mV.
+     - serious
+     - The core-alone deck biases the pair near its running point (drains 0.41 V below the
+       supply, tail 0.36 V below the gates). Worst error 0.48 mV.
+     - model_agreement at every corner, range and temperature
+   * - 28
+     - A model fitted and compared at the corner's own supply alone never tests its supply
+       term, which a full-chip simulation uses on every droop.
+     - serious
+     - The supply term comes from a 0.1 V step in a run of its own, and the bench compares at
+       the corner's supply and the far end of the supply range (both ends at tt).
+     - model_agreement
+   * - 29
+     - Verilator is two-state, so an unknown EN reads as 0 there and power-down hides it. A
+       NaN on VREF would pass a checker written as "error if abs(VREF - 0.5) > 10 mV",
+       because every comparison with NaN is false.
+     - serious
+     - The model reports an unknown EN or RANGE and drives VREF to 1e6 V, which fails every
+       window and every power-down check. The Icarus Verilog test proves the report and a
+       clean reset.
+     - model-test (reuvref_unknown_tb)
+   * - 30
+     - Coefficients typed into the model would stay at one corner and drift from the circuit
+       after any change.
+     - serious
+     - The model reads a file that the model bench writes at each corner. A missing, repeated,
+       unknown or garbled entry stops the simulation. The three corner files are written by
+       ``make coefficients``.
+     - model-test on the generated tt file; tests/cases/model_bad through test_model_make
+   * - 31
+     - The fixture loops of the mirror-alone deck can settle in a wrong state (drain_b 77 mV
+       low at tt), and a broken core can crash the bench, which would not count as a caught
+       fault.
+     - serious
+     - Loop outputs held within the rails, and the bench checks both loops at every fit
+       temperature and stops with an error otherwise.
+     - the model bench at every corner; the r1_units_typed_wrong_model fault
+   * - 32
+     - A cubic fit over -40 to 125 C adds its own error to the agreement.
+     - minor
+     - The bench prints fit_residual_mv, the fit's largest miss at the fit temperatures
+       (0.06 mV at most).
+     - model bench printout
+   * - 33
+     - A datasheet figure without its source could be a schematic, extracted or model figure.
+     - minor
+     - Every figure of the datasheet names its source and the run that made it.
+     - doc/datasheet.md
