@@ -68,6 +68,8 @@ foreach temp_c -20 -10 0 10 20 30 40 50 60 70 80 90 100 110
     quit 1
   end
   let const.vrefs[const.index] = vref_op
+  * Datasheet curve, one file a point because wrdata overwrites
+  wrdata drift_vref_{$temp_c}.data $temp_c v(vref)
   let const.index = const.index + 1
 end
 

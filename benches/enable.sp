@@ -29,13 +29,14 @@ xload vref 0 reuvref_load
 
 .control
 set num_threads=1
-save v(vref) v(xdut.mirror_gate) v(xdut.bias_n) v(xdut.xstartup.kick) i(vsupply) i(vstartup_ground)
+save v(vref) v(en) v(xdut.mirror_gate) v(xdut.bias_n) v(xdut.xstartup.kick) i(vsupply) i(vstartup_ground)
 tran 50n 180u
 if time[length(time) - 1] < 179.9u
   echo "error: transient stopped early"
   quit 1
 end
 linearize
+wrdata enable_vref.data v(vref) v(en)
 let stop = 180u
 let last = length(time) - 1
 

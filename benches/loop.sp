@@ -110,6 +110,7 @@ setplot ac2
 let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let gain_db = db(tloop)
 let phase_deg = 180 / pi * cph(tloop)
+wrdata loop_gain.data gain_db phase_deg
 let lf_gain_db = gain_db[0]
 let lf_real = real(tloop[0])
 print lf_gain_db

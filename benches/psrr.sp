@@ -66,6 +66,7 @@ else
 end
 
 let rejection = db(v(vdd) / v(vref))
+wrdata psrr_rejection.data rejection
 meas ac worst_db min rejection
 let dc_db = rejection[0]
 let high_db = rejection[length(rejection) - 1]

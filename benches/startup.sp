@@ -30,13 +30,14 @@ xload vref 0 reuvref_load
 
 .control
 set num_threads=1
-save v(vref) v(xdut.mirror_gate) v(xdut.bias_n) v(xdut.xstartup.kick) i(vbias_supply) i(vstartup_supply) i(vstartup_ground)
+save v(vref) v(vdd) v(xdut.mirror_gate) v(xdut.bias_n) v(xdut.xstartup.kick) i(vbias_supply) i(vstartup_supply) i(vstartup_ground)
 tran 50n 60u
 if time[length(time) - 1] < 59.9u
   echo "error: transient stopped early"
   quit 1
 end
 linearize
+wrdata startup_vref.data v(vref) v(vdd)
 let step = 50n
 let stop = 60u
 let last = length(time) - 1
