@@ -12,7 +12,7 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists gds plot typical test signoff pending unit check-core clean
+.PHONY: all netlists gds plot plots typical test signoff pending unit check-core clean
 
 all: typical
 
@@ -29,6 +29,20 @@ $(GDS): layout/reuvref_core.py spice/make_core.py
 
 plot: gds
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) doc/plot_layout.py
+
+# Datasheet plots from signoff sim runs under build/plots, about 15 minutes at two jobs
+PLOT_VENV := build/venv-plot
+PLOT_SCRIPTS := plot_vref_temperature plot_psrr plot_transients plot_loop plot_spread
+
+$(PLOT_VENV)/matplotlib.stamp:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+plots: netlists plot $(PLOT_VENV)/matplotlib.stamp
+	for script in $(PLOT_SCRIPTS); do \
+	  PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PLOT_VENV)/bin/python doc/$$script.py -j 2 || exit 1; \
+	done
 
 # Whole circuit at the typical corner: VREF at both ranges and the supply current
 typical: netlists gds
