@@ -2,7 +2,6 @@
 """Model bench: fits the real-number model to block simulations at this corner, runs it in
 Verilator and compares it with the whole circuit on VREF."""
 
-import math
 import os
 import subprocess
 import sys
@@ -265,9 +264,10 @@ wrdata {name}.txt v(vref) v(vdd) v(en)
 
 
 def startup_and_supply(folder, settings):
-    """Start-up delay and time constant from an enable edge at steady supply, then the start-up
-    level and the DC supply sensitivity from a 10 us supply ramp with EN high and a 0.1 V supply
-    step at 40 us toward the far end of the supply range."""
+    """Start-up delay and time constant from an enable edge at steady supply. Then, with EN
+    tied to the supply, a 10 us ramp, a 0.1 V step at 40 us toward the far end of the supply
+    range for the DC supply sensitivity, and a fall to 0.5 V over 20 us from 60 us: the supply
+    at which VREF drops 1 % out of regulation is the model's start-up level."""
     vdd = settings["vdd"]
     time, vref, _, enable_v = transient(folder, "enable_fit", "enable edge", settings,
                                         f"0 {vdd} 25u {vdd}", f"0 0 1u 0 1.1u {vdd}", 25, "0.1u")
@@ -278,19 +278,21 @@ def startup_and_supply(folder, settings):
     delay, tau = model_fit.first_order_start(time, vref, edge, final)
 
     step = 0.1 if vdd + 0.1 <= SUPPLY_ENDS[1] + 1e-9 else -0.1
-    supply = f"0 0 10u {vdd} 40u {vdd} 41u {vdd + step}"
-    time, vref, supply_v, _ = transient(folder, "ramp_fit", "supply ramp and step", settings,
-                                        supply, supply, 60, "0.2u")
+    supply = f"0 0 10u {vdd} 40u {vdd} 41u {vdd + step} 60u {vdd + step} 80u 0.5"
+    time, vref, supply_v, _ = transient(folder, "ramp_fit", "supply ramp, step and fall", settings,
+                                        supply, supply, 80, "0.2u")
     before = model_fit.mean_between(time, vref, 35e-6, 40e-6)
     after = model_fit.mean_between(time, vref, 55e-6, 60e-6)
     if before < 0.3:
         raise MeasureError(f"VREF did not start after the supply ramp ({before:.4f} V)")
     delta = model_fit.mean_between(time, supply_v, 55e-6, 60e-6) - model_fit.mean_between(time, supply_v, 35e-6, 40e-6)
 
-    # Back from the ramp's 10 % point by the enable's own delay to the trigger
-    ramp_t10 = model_fit.crossing(time, vref, 0.1 * before, 0.0)
-    trigger = ramp_t10 - delay - tau * math.log(1 / 0.9)
-    vdd_start = float(model_fit.np.interp(trigger, time, supply_v)) if trigger > 0 else 0.0
+    # Start-up level: where VREF falls 1 % out of regulation as the supply falls slowly
+    falling = time >= 60e-6
+    low = model_fit.np.nonzero(vref[falling] < 0.99 * after)[0]
+    if len(low) == 0:
+        raise MeasureError("VREF stayed in regulation down to 0.5 V")
+    vdd_start = float(supply_v[falling][low[0]])
     return {"supply_rel_per_v": (after - before) / (before * delta), "vdd_start_v": vdd_start,
             "start_delay_s": delay, "start_tau_s": tau}
 
