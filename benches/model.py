@@ -174,12 +174,15 @@ wrdata r2b.txt v(temperature) v(node_b) i(bb)
 # Mirror alone
 
 def mirror_ratios(folder, settings, temps, states):
-    """M1/M2 and M3/M2 with the mirror's outputs at the core's voltages and M2 at I_B. Two
-    fixture loops stand in for the OTA (M2's current) and the equaliser (drain_b at string_top)."""
+    """M1/M2 and M3/M2 with the mirror's outputs at the core's voltages and M2 at I_B. The
+    drains of M1 and M2 are driven at string_top's voltage, as the equaliser and the cascodes
+    hold them, so each device's current is what its drain's source and its cascode's node
+    take together. The gate is swept at each fit temperature and read where M2 carries I_B.
+    Behavioural loops for the OTA and the equaliser were tried first and hung in ngspice's
+    operating point on a copy whose inputs differed in the ninth digit."""
     vdd = settings["vdd"]
     branch = table(temps, [state["v"] for state in states])
     top = table(temps, [state["top"] for state in states])
-    current = table(temps, [state["i_b"] for state in states])
     ngspice(folder, "mirror", f"""* model bench: mirror alone
 {header(settings)}
 vdd vdd 0 {vdd}
@@ -188,37 +191,37 @@ xmirror vdd mirror_gate node_a node_b string_top en_p cascode_gate drain_b reuvr
 ba node_a 0 v = {branch}
 bb node_b 0 v = {branch}
 btop string_top 0 v = {top}
+bdrain_a xmirror.drain_a 0 v = {top}
+bdrain_b drain_b 0 v = {top}
+bcascode_gate cascode_gate 0 v = {top} - 0.5
+vgate mirror_gate 0 0
 btemp temperature 0 v = temper
 
-* Gate loop: M2's current to its target, 1 V a nA. Both loops' outputs are held within the
-* rails, because unbounded they let Newton find states with a gate at kilovolts.
-bgate 0 gate_set i = 1e3*(i(bb) - {current})
-rgate gate_set 0 1e6
-bmirror_gate mirror_gate 0 v = max(0, min({vdd}, v(gate_set)))
-
-* Equaliser loop: drain_b to string_top
-bcascode 0 cascode_set i = 1e-2*(v(string_top) - v(drain_b))
-rcascode cascode_set 0 1e6
-bcascode_gate cascode_gate 0 v = max(0, min({vdd}, v(cascode_set)))
-
-.nodeset v(gate_set)={vdd - 0.44} v(cascode_set)=0.29
 .option reltol=1e-6 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc temp {FIT_TEMPS[0]} {FIT_TEMPS[1]} {FIT_TEMPS[2]}
-wrdata mirror.txt v(temperature) i(ba) i(bb) i(btop) v(drain_b) v(string_top)
+dc vgate {vdd - 0.7:.4g} {vdd - 0.2:.4g} 0.01 temp {FIT_TEMPS[0]} {FIT_TEMPS[1]} {FIT_TEMPS[2]}
+wrdata mirror.txt v(temperature) i(ba) i(bdrain_a) i(bb) i(bdrain_b) i(btop)
 .endc
 .end
 """)
     data = model_fit.read_table(folder / "mirror.txt", 7)
-    if len(data) != len(temps):
-        raise MeasureError(f"mirror.txt has {len(data)} rows for {len(temps)} temperatures")
-    for row, state in zip(data, states):
-        if abs(row[3] / state["i_b"] - 1) > 1e-3 or abs(row[5] - row[6]) > 1e-3:
-            raise MeasureError(f"the mirror's fixture loops did not settle at {row[1]} C")
-    return [row[2] / row[3] for row in data], [row[4] / row[3] for row in data]
+    branch_a, output = [], []
+    for temp, state in zip(temps, states):
+        block = data[abs(data[:, 1] - temp) < 1e-6]
+        block = block[block[:, 0].argsort()]
+        if len(block) < 4 or len(block) * len(temps) != len(data):
+            raise MeasureError(f"mirror.txt has {len(block)} of its {len(data)} rows at {temp} C")
+        gate, m1, m2, m3 = block[:, 0], block[:, 2] + block[:, 3], block[:, 4] + block[:, 5], block[:, 6]
+        try:
+            at_current = model_fit.root(gate, m2 - state["i_b"])
+        except MeasureError as error:
+            raise MeasureError(f"M2 does not carry I_B anywhere in the gate sweep at {temp} C: {error}") from None
+        branch_a.append(model_fit.at(gate, m1 / m2, at_current))
+        output.append(model_fit.at(gate, m3 / m2, at_current))
+    return branch_a, output
 
 
 # Whole circuit
@@ -270,8 +273,8 @@ def startup_and_supply(folder, settings):
     at which VREF drops 1 % out of regulation is the model's start-up level."""
     vdd = settings["vdd"]
     time, vref, _, enable_v = transient(folder, "enable_fit", "enable edge", settings,
-                                        f"0 {vdd} 25u {vdd}", f"0 0 1u 0 1.1u {vdd}", 25, "0.1u")
-    final = model_fit.mean_between(time, vref, 20e-6, 25e-6)
+                                        f"0 {vdd} 20u {vdd}", f"0 0 1u 0 1.1u {vdd}", 20, "0.1u")
+    final = model_fit.mean_between(time, vref, 16e-6, 20e-6)
     if final < 0.3:
         raise MeasureError(f"VREF did not start after the enable edge ({final:.4f} V)")
     edge = model_fit.crossing(time, enable_v, vdd / 2, 0.0)

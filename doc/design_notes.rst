@@ -399,13 +399,19 @@ The input pair's gate current at the fast corner
    moved it by 0.03 mV for 60 mV and the drains not at all. Over the 24 runs the largest
    error is now 0.48 mV (fast, -20 C, range 1).
 
-The equaliser fixture found a wrong state
-   The mirror-alone deck holds drain_b at string_top with a second behavioural loop. Its sign
-   was wrong, and at tt the dc sweep found drain_b 77 mV below string_top at -12.5 and 15 C
-   (mirror ratio 1.6). With the sign mended, the copy with the R1 slip (a planted fault) found
-   a state with a gate far beyond the rails at 97.5 C. Both loop outputs are now held within
-   the rails, and the bench stops with an error unless M2's current is within 0.1 % of its
-   target and drain_b within 1 mV of string_top at every fit temperature.
+The mirror's fixture loops found wrong states, then hung
+   The first mirror-alone deck set M2's current with one behavioural loop on the gate and held
+   drain_b at string_top with a second. The second loop's sign was wrong, and at tt the dc
+   sweep found drain_b 77 mV below string_top at -12.5 and 15 C (mirror ratio 1.6). With the
+   sign mended, the copy with the R1 slip (a planted fault) found a state with a gate far
+   beyond the rails at 97.5 C. With both outputs held within the rails, the same copy ran at
+   tt, range 1, and then hung for 19 minutes in ngspice's transient operating point at tt,
+   range 0, in the ``signoff run --release`` of commit 9d08eb9, on inputs that differed from
+   the first in the ninth digit. The deck now has no loop: the drains of M1 and M2 are driven
+   at string_top's voltage (drain_a by its hierarchical name), the gate is swept over 0.5 V,
+   and the ratios are read where M2's current, its drain source's and node_b's together,
+   equals I_B. M1/M2 is 4.000001 there at -40 and 125 C. Driving drain_b alone, with the
+   cascodes' gate fixed, left M1's drain to its cascode and gave 3.9934 and 4.0051.
 
 Supply sensitivity from an unsettled reference
    A 0.1 V supply step 15 us after the enable edge gave 5.7e-4 /V at tt, 27 C, range 1,
@@ -431,3 +437,14 @@ Two simulators, two readers
    checks the value's form itself. Its first check let ``0.0863.5`` through as 0.0863
    (found by the model's testbench); it now reads a sign, digits with one point and an
    optional exponent, and nothing else.
+
+Five planted faults shared eight cores one each
+   signoff gives each fault a share of the jobs, eight over their number. With a second entry
+   for the R1 slip (on the model's own drift beside the drift row), five faults got one job
+   each, and the drift bench's six runs of about two minutes then ran one after another on one
+   core, with the model bench's 18 runs of the slope fault on another, in the
+   ``signoff run --release`` of commit 9d08eb9. The R1 slip is now judged on model_drift
+   alone (347 to 371 ppm/C on the slipped copy in ``signoff sim`` at every corner, against
+   50), so four faults get two jobs each. The drift row caught the same slip at 305 to 357
+   ppm/C in the run of commit 41849fc.
+

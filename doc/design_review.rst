@@ -345,12 +345,12 @@ notes (Model bench).
      - model-test on the generated tt file; tests/cases/model_bad through test_model_make
    * - 31
      - The fixture loops of the mirror-alone deck can settle in a wrong state (drain_b 77 mV
-       low at tt), and a broken core can crash the bench, which would not count as a caught
-       fault.
+       low at tt) or hang in ngspice's operating point, and a broken core can crash the
+       bench, which would not count as a caught fault.
      - serious
-     - Loop outputs held within the rails, and the bench checks both loops at every fit
-       temperature and stops with an error otherwise.
-     - the model bench at every corner; the r1_units_typed_wrong_model fault
+     - No loops in the mirror-alone deck: the drains of M1 and M2 are driven at string_top's
+       voltage and the gate is swept, read where M2 carries I_B.
+     - the model bench at every corner; the r1_units_typed_wrong fault (model_drift)
    * - 32
      - A cubic fit over -40 to 125 C adds its own error to the agreement.
      - minor

@@ -1,0 +1,199 @@
+# reuvref datasheet
+
+reuvref is a sub-1 V current-mode (Banba) bandgap reference for the 1.2 V core rail of IHP
+SG13G2. It gives VREF of 0.50 V (RANGE low) or 0.80 V (RANGE high) into the gate of the
+next stage's error amplifier and 5 pF, untrimmed, and draws about 45 uA. The same macro sits
+in every processor tile, so its figures are given untrimmed and over process, supply and
+temperature.
+
+A PTAT current from two diode-connected npn13G2 branches at a 1:8 area ratio and a 4:1
+current ratio, and a CTAT current from VEB across rppd resistors, are summed by a cascoded
+PMOS mirror into a tapped rppd string. A two-stage Miller OTA with an NMOS input pair holds
+the two branch nodes equal, a self-biased cell biases it, and a start-up cell releases the
+core and the bias cell and then draws no current. Running,
+
+    VREF = 2 (R3 / R2b) (VEB + (R2b / R1) dVBE)
+
+where R3 is the string from the selected tap to ground and 2 is the ratio of M3 to M2.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | ground | substrate and ground |
+| EN | input, CMOS level on VDD | high: running. Low: power-down, VREF pulled to ground through the string |
+| RANGE | input, CMOS level on VDD | low: 0.50 V. High: 0.80 V. Static while EN is high |
+| VREF | output | high impedance (the R3 string through a transmission gate), for a MOS gate and up to 5 pF |
+
+EN and RANGE are decoded by the transistor inverters of reuvref_control. The macro has no
+clocked logic and no digital block, so there is no logic flow or timing view.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.20 | 1.32 | V |
+| die temperature | -20 | 27 | 110 | C |
+| load on VREF | | 5 pF and a 10/1 um NMOS gate | 5 | pF |
+| source impedance of EN and RANGE in the benches | | 1 | | kOhm |
+
+The corners of every figure below are tt (typical MOS, passives and HBT, 1.20 V), slow (ss,
+wcs passives and HBT, 1.08 V) and fast (ff, bcs, 1.32 V). Rows over temperature run at -20,
+27 and 110 C at each corner, both ranges.
+
+## Electrical characteristics
+
+Sources: "extracted" is the whole circuit in ngspice with the drawn core's extracted netlist
+inside the schematics of the other blocks; "model" is the SystemVerilog model run in
+Verilator with the coefficients that its bench fitted at that corner; "drawn core" is the
+core's own layout checks. Unless a row says otherwise, min and max are over the three
+corners, the three temperatures and both ranges, and typ is tt, 27 C.
+
+The figures are those of `signoff run --release` on signoff/reuvref.toml at commit 9d08eb9
+(2026-12-25), in which all 32 rows were met. Where typ has two values they are range 0 and
+range 1.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| VREF, RANGE low | | 0.4968 | 0.4991 | 0.5022 | V | extracted |
+| VREF, RANGE high | | 0.7946 | 0.7985 | 0.8034 | V | extracted |
+| VREF against nominal | tt, 27 C | | -0.18, -0.19 | | % | extracted |
+| VREF against nominal | | -0.67 | | 0.43 | % | extracted |
+| untrimmed spread, mean minus and plus 3 sigma of 40 mismatch samples | tt, 27 C | -2.00 | | 1.43 | % | extracted |
+| drift, box method over -20 to 110 C | each corner and range | 4.9 | 4.9, 5.3 | 15.5 | ppm/C | extracted |
+| lowest supply rejection from DC to 10 kHz | | 47.2 | 59.4, 55.8 | | dB | extracted |
+| lowest supply rejection from DC to 10 kHz | VDD 1.08 and 1.32 V | 45.9 | | | dB | extracted |
+| supply current, running | tt, -20 to 110 C | 41.0 | 43.2 | 47.2 | uA | extracted |
+| supply current, EN low | | 0.03 | 0.04 | 0.78 | uA | extracted |
+| VREF with EN low | | 0.01 | 0.08, 0.13 | 2.19 | mV | extracted |
+| settling to 1 % from the start of a 10 us supply ramp, EN tied to VDD | | 12.4 | 15.6, 15.9 | 19.1 | us | extracted |
+| settling to 1 % after EN rises | | 7.1 | 8.8, 9.1 | 11.6 | us | extracted |
+| peak above final, supply ramp | | 0 | 1.4, 0 | 5.8 | % | extracted |
+| peak above final, EN rising or restarting | | 0 | 0 | 8.1 | % | extracted |
+| settling to 1 % after a supply dip to 0.75 V or 0 V returns | 1 us edges, 5 us at the bottom | 0.5 | 1.5 to 9.1 | 13.2 | us | extracted |
+| peak above final after a supply dip | | 0 | 0 to 4.5 | 8.9 | % | extracted |
+| start-up cell current after release | | 0.004 | 0.007 | 0.028 | uA | extracted |
+| phase margin of the core loop | | 62.2 | 75.7, 76.3 | 86.6 | deg | extracted |
+| phase margin of the equaliser loop | | 82.1 | 87.8, 84.8 | 93.1 | deg | extracted |
+| output noise, 10 Hz to 100 kHz, estimated from .noise | | 110 | 131, 205 | 254 | uVrms | extracted |
+| model VREF, RANGE low | | 0.4966 | 0.4992 | 0.5021 | V | model |
+| model VREF, RANGE high | | 0.7946 | 0.7987 | 0.8034 | V | model |
+| model drift, box method over -20 to 110 C | each corner and range | 7.0 | 7.0 | 15.5 | ppm/C | model |
+| model against transistors | corner's supply and far end of the supply range | 0.03 | 0.10, 0.21 | 0.48 | mV | model and extracted |
+
+## Area
+
+The drawn core (81 npn13G2 units in a ring of 40 dummies, 408 rppd units with their dummies,
+the input pair quad and two 40/40 um cap_cmim on node_a) is 172.9 by 118.8 um, 20542 um2,
+with 730 fF of wiring, in the run of signoff/reuvref_core.toml named in README.md. The other
+blocks are not drawn yet. Their largest parts are the seven 48/6 um mirror units and the OTA's
+21.6 pF Miller capacitor, so the macro will be larger than the core.
+
+## Start-up and power-down
+
+With EN tied to VDD, VREF settles within 1 % by 20 us after the start of a 10 us supply ramp at
+every corner, with no zero state. After an EN rising edge at steady supply it settles in 7 to
+12 us. The start-up overshoots by up to 8 % of the final value at the fast corner; a stage
+that must not see that should wait for the settling time. The start-up cell releases and
+then draws under 0.03 uA.
+
+With EN low the mirror's gate is pulled to VDD, the OTA, equaliser and bias cell are cut off,
+VREF falls to within a few millivolts of ground and the supply current is under 1 uA. EN
+rising again restarts the reference as from power-up. A supply dip to 0.75 V or to 0 V (1 us
+edges, 5 us at the bottom) recovers within 20 us of the supply's return.
+
+The model draws the start-up as a delay and a first-order settle, with coefficients from the
+model bench at each corner's own temperature:
+
+| Corner | Start-up level | Delay after the trigger | Time constant | Supply sensitivity |
+|---|---|---|---|---|
+| tt, 27 C | 0.916 V | 1.88 us | 0.94 us | 0.028 %/V |
+| slow, -20 C | 0.888 V | 2.36 us | 2.35 us | -0.045 %/V |
+| fast, 110 C | 0.946 V | 1.63 us | 0.86 us | 0.071 %/V |
+
+These are the coefficient files of `make coefficients` at commit e79c47c. The start-up level
+is the supply at which VREF falls 1 % out of regulation on a slow supply fall; the model holds VREF at zero below it and starts again when the supply comes back
+through it with EN high.
+
+## Real-number model
+
+model/reuvref.sv has the macro's pins, with VDD and VREF as `real`, EN and RANGE as `logic`,
+and the die temperature as a `real` input (`temp_c`). It reads its coefficients from a file
+(parameter `COEFFICIENTS`, or the plusarg `+reuvref_coefficients=FILE`). The files
+model/reuvref_tt.coef, model/reuvref_slow.coef and model/reuvref_fast.coef are written by
+`make coefficients` from the model bench. For example:
+
+    reuvref #(.COEFFICIENTS("model/reuvref_slow.coef")) tile_reference (
+      .VDD(vdd_core), .EN(reference_enable), .RANGE(reference_range),
+      .temp_c(die_temperature), .VREF(vref));
+
+An unknown EN or RANGE is reported with `$error` and drives VREF to 1e6 V, so that every
+window check downstream fails. The model leaves out the start-up overshoot and the output's
+own RC, and moves VREF at once when RANGE changes while running.
+
+## Not specified
+
+- Trimming: there is none, and every figure is untrimmed.
+- Output current: VREF drives a MOS gate. A resistive load pulls it down through the string's
+  tens of kilohms.
+- Noise: the integrated noise from 10 Hz to 100 kHz (a stretch goal of 60 uVrms) is estimated
+  from .noise at 110 to 254 uVrms and is not met.
+- RANGE switching while EN is high, supply steps faster than 1 us, supplies outside 1.08 to
+  1.32 V and temperatures outside -20 to 110 C are not characterised.
+- Only the core (bipolars, resistor strings, input pair and node_a capacitors) is drawn. The
+  mirror, OTA (with its 21.6 pF Miller capacitor), bias, start-up, headroom, equaliser,
+  select and control blocks are schematics with estimated wire loads, so the macro's full area
+  is not given.
+- Ageing, ESD and latch-up beyond the kit's rules, and radiation.
+
+## Comparison with published references
+
+| Design | Untrimmed spread | Drift | PSRR at 10 kHz | Supply current | Area |
+|---|---|---|---|---|---|
+| reuvref (extracted, run above) | -2.00 to 1.43 % (mean and 3 sigma, 40 samples) | 4.9 to 15.5 ppm/C (-20 to 110 C, all corners) | 47.2 dB worst, 55.8 dB typ | 43 uA typ | 0.021 mm2, core only |
+| Current-mode reference with parasitic vertical bipolars, 0.6 um CMOS, 603 mV: reference [10] of Design of a CMOS Voltage Reference Source using Geometric Programming (São Paulo, 2010), sections 2.3 and 2.5, Table 2.1 | not given | 15 ppm/C (0 to 100 C) | 44 dB | 18 uA | 0.24 mm2 |
+| MOS-only reference, 0.35 um CMOS, 670 mV: reference [8] of the same thesis, sections 2.1 and 2.5 | sigma 3.1 % | 10 to 20 ppm/C (0 to 80 C) | 47 dB at 100 Hz | 0.07 uA | 0.045 mm2 |
+| DTMOS reference, 650 mV: reference [9] of the same thesis, sections 2.2 and 2.5 | 2 % | 57 ppm/C (-20 to 100 C) | not given | 1.2 uA | 0.063 mm2 |
+| 1.2 V bandgap with dynamic element matching: A Low-Noise Bandgap Voltage Reference Employing Dynamic Element Matching (MIT, 2011), section 5.1, Table 5.1 | 25.2 mV over three chips without DEM (2.0 % of 1.23 V), 0.74 mV with DEM | | | | |
+
+The thesis from São Paulo is in Portuguese; its title is given in translation. Its bibliography
+is cut from the copy read here, so its references are named by their numbers. Our spread is a
+simulated mean and 3 sigma of 40 samples of mismatch at one corner, theirs are measured over a
+few chips, so the rows compare orders of magnitude rather than figures. Our area is the drawn
+core alone.
+
+## Plots
+
+Each plot is made by the script named with it (`make plots`, which runs the benches through
+`signoff sim` on the extracted core); the footer of each PNG names its commit.
+
+![VREF against temperature](vref_temperature.png)
+
+VREF against temperature at the three corners, both ranges (doc/plot_vref_temperature.py,
+drift bench, signoff sim at commit 268743c).
+
+![Supply rejection](psrr.png)
+
+Supply rejection against frequency, each corner at its own supply and temperature, both ranges
+(doc/plot_psrr.py, psrr bench, signoff sim at commit 268743c).
+
+![Start-up and enable](startup_enable.png)
+
+VREF after a 10 us supply ramp with EN tied high, and after EN rises, falls and rises again,
+at tt, 27 C and at the slow corner, -20 C, range 1 (doc/plot_transients.py, startup and enable
+benches, signoff sim at commit 268743c).
+
+![Loop gain](loop_gain.png)
+
+Gain and phase of the core loop at tt, 27 C, range 1 (doc/plot_loop.py, loop bench, signoff sim
+at commit 268743c).
+
+![Spread](spread.png)
+
+VREF error of the 40 fixed-seed mismatch samples at tt, 27 C, both ranges
+(doc/plot_spread.py, mismatch bench, signoff sim at commit 268743c).
+
+![Drawn core](reuvref_core_layout.png)
+
+The drawn core (doc/plot_layout.py, from build/gds/reuvref_core.gds of layout/reuvref_core.py).
