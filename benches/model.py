@@ -267,31 +267,25 @@ wrdata {name}.txt v(vref) v(vdd) v(en)
 
 
 def startup_and_supply(folder, settings):
-    """Start-up delay and time constant from an enable edge at steady supply. Then, with EN
-    tied to the supply, a 10 us ramp, a 0.1 V step at 40 us toward the far end of the supply
-    range for the DC supply sensitivity, and a fall to 0.5 V over 20 us from 60 us: the supply
-    at which VREF drops 1 % out of regulation is the model's start-up level."""
+    """Start-up delay and time constant, DC supply sensitivity and start-up level from one run:
+    a 10 us supply ramp with EN low, EN rising at 15 us, a 0.1 V supply step at 35 us toward
+    the far end of the supply range, and a fall to 0.5 V over 15 us from 55 us. The start-up
+    level is the supply at which VREF drops 1 % out of regulation on that fall."""
     vdd = settings["vdd"]
-    time, vref, _, enable_v = transient(folder, "enable_fit", "enable edge", settings,
-                                        f"0 {vdd} 20u {vdd}", f"0 0 1u 0 1.1u {vdd}", 20, "0.1u")
-    final = model_fit.mean_between(time, vref, 16e-6, 20e-6)
-    if final < 0.3:
-        raise MeasureError(f"VREF did not start after the enable edge ({final:.4f} V)")
-    edge = model_fit.crossing(time, enable_v, vdd / 2, 0.0)
-    delay, tau = model_fit.first_order_start(time, vref, edge, final)
-
-    step = 0.1 if vdd + 0.1 <= SUPPLY_ENDS[1] + 1e-9 else -0.1
-    supply = f"0 0 10u {vdd} 40u {vdd} 41u {vdd + step} 60u {vdd + step} 80u 0.5"
-    time, vref, supply_v, _ = transient(folder, "ramp_fit", "supply ramp, step and fall", settings,
-                                        supply, supply, 80, "0.2u")
-    before = model_fit.mean_between(time, vref, 35e-6, 40e-6)
-    after = model_fit.mean_between(time, vref, 55e-6, 60e-6)
+    stepped = vdd + (0.1 if vdd + 0.1 <= SUPPLY_ENDS[1] + 1e-9 else -0.1)
+    after_step = f"35u {vdd} 36u {stepped} 55u {stepped} 70u 0.5"
+    time, vref, supply_v, enable_v = transient(folder, "startup_fit", "enable edge, supply step and fall",
+                                               settings, f"0 0 10u {vdd} {after_step}",
+                                               f"0 0 15u 0 15.1u {vdd} {after_step}", 70, "0.2u")
+    before = model_fit.mean_between(time, vref, 30e-6, 35e-6)
+    after = model_fit.mean_between(time, vref, 50e-6, 55e-6)
     if before < 0.3:
-        raise MeasureError(f"VREF did not start after the supply ramp ({before:.4f} V)")
-    delta = model_fit.mean_between(time, supply_v, 55e-6, 60e-6) - model_fit.mean_between(time, supply_v, 35e-6, 40e-6)
+        raise MeasureError(f"VREF did not start after the enable edge ({before:.4f} V)")
+    edge = model_fit.crossing(time, enable_v, vdd / 2, 14e-6)
+    delay, tau = model_fit.first_order_start(time, vref, edge, before)
+    delta = model_fit.mean_between(time, supply_v, 50e-6, 55e-6) - model_fit.mean_between(time, supply_v, 30e-6, 35e-6)
 
-    # Start-up level: where VREF falls 1 % out of regulation as the supply falls slowly
-    falling = time >= 60e-6
+    falling = time >= 55e-6
     low = model_fit.np.nonzero(vref[falling] < 0.99 * after)[0]
     if len(low) == 0:
         raise MeasureError("VREF stayed in regulation down to 0.5 V")

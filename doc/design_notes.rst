@@ -422,9 +422,17 @@ Supply sensitivity from an unsettled reference
 
 One start-up transient with EN toggled took 27 s
    The first fit run held the ramp, an EN pulse and the supply step in 115 us with
-   ``trtol=1``; it took 27 s of the run's 64 s. The enable edge now has a 25 us run of its
-   own from a powered-down operating point, and the ramp and step another of 60 us, both
-   with the default trtol: 13 s together, 26 s for the whole run at tt.
+   ``trtol=1``; it took 27 s of the run's 64 s. With the start-up level taken from a slow
+   supply fall (below), the ramp no longer needs EN high, so one run of 70 us with the
+   default trtol holds it all: a 10 us ramp with EN low, EN rising at 15 us, the supply step
+   at 35 us and the fall from 55 us.
+
+The start-up level from the ramp was 1.03 V at the fast corner
+   Backing the trigger out of the ramp's 10 % point by the enable's delay gave a start-up
+   level of 1.03 V at the fast corner, 110 C, so the model would have switched VREF off on a
+   droop to 1.0 V, where the circuit still regulates. The level is now the supply at which
+   VREF falls 1 % out of regulation on a 15 us fall to 0.5 V: 0.95 V there, 0.92 V at tt and
+   0.89 V at the slow corner, -20 C.
 
 The agreement was refused as lacking its prefix
    signoff took error_mv = 0.0396 at the slow corner for a figure printed without its unit's

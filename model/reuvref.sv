@@ -7,9 +7,9 @@
 // The coefficients are read from a file written by benches/model.py at one corner. It fits
 // each temperature term as a cubic in (T - temp_ref_c) to simulations of the core alone and
 // the mirror alone at -40, -12.5, 15, 42.5, 70, 97.5 and 125 C and the corner's supply. The
-// delay and time constant come from an enable edge of the whole circuit at the file's fit
-// temperature, and the start-up level and the supply sensitivity from a supply ramp with a
-// 0.1 V step in a second run. The start-up overshoot (up to 8 % of final) and the output's
+// delay, time constant, supply sensitivity and start-up level come from one run of the whole
+// circuit at the file's fit temperature: an enable edge, a 0.1 V supply step and a slow
+// supply fall. The start-up overshoot (up to 8 % of final) and the output's
 // own RC are not modelled. A RANGE change while running moves VREF at once, and EN or RANGE
 // coming back from an unknown value with EN high starts the reference again.
 `timescale 1ns / 1ps

@@ -9,7 +9,10 @@ resistors are identical rppd units, and the OTA's input pair is a cross-coupled 
 
 Every block is transistors on the kit. The core (bipolars, resistor strings, input pair and
 lag capacitors) is drawn by a klayout.db script, DRC and LVS clean, and every row of the
-sign-off runs on its extracted netlist; the other blocks are schematics.
+sign-off runs on its extracted netlist; the other blocks are schematics. A SystemVerilog
+real-number model, fitted to block simulations at each corner and compared with the
+transistors, serves full-chip simulation, and doc/datasheet.md gives the figures with their
+sources.
 
 ## Block diagram
 
@@ -96,6 +99,61 @@ RELEASE_TEXT
 reuvref has no clocked logic: EN and RANGE are decoded by the transistor inverters of
 reuvref_control. So there is no OpenROAD flow, no logic bench and no logic fault.
 
+## Use
+
+    make          # the core's GDS, then the whole circuit at the typical corner: VREF at both ranges, supply current
+    make test     # the short tests, the model's testbenches, the GDS from source and `signoff run` of both configurations, whole
+
+Other targets: `make model` (the model bench's probe and the model's testbench, built with
+Verilator), `make model-test` (the model's testbenches; `MODEL_COEFFICIENTS=FILE` picks
+another coefficient file, model/reuvref_tt.coef by default), `make coefficients` (the three
+corner files from the model bench), `make plot` (the layout plot), `make plots` (the
+datasheet's plots, about 25 minutes at two jobs) and `make clean`.
+
+`signoff sim signoff/reuvref.toml BENCH --corner tt` runs one bench at one corner, on the
+extracted core (`--schematic` for the core's schematic). .ci/run installs what the build uses
+and calls `make test`.
+
+## What it needs
+
+- ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
+- KLayout's Python module (in `$PYTHON_EXE` here) for the layout script.
+- `signoff`, the machine's sign-off command, which the project needs and does not contain:
+  it runs the benches at every corner, holds each figure to the specification's limits
+  (signoff/reuvref.limits.toml and signoff/reuvref_core.limits.toml, copies of the locked
+  files), and for the drawn core runs DRC, LVS and extraction. Its last line is the verdict,
+  and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+  the pending list.
+- Verilator (5.046 here) and Icarus Verilog (13.0 here) for the model and its testbenches.
+- python3 with NumPy (the model bench's fits) and GNU make; `make plots` installs matplotlib
+  into a virtual environment under build/.
+
+## Datasheet
+
+doc/datasheet.md gives the pins, the operating conditions, the electrical characteristics
+(min, typ and max, each with its source and the run that made it), the area, the start-up
+and power-down behaviour, what is not specified and a comparison with published references,
+with the plots made by `make plots`.
+
+## The real-number model
+
+model/reuvref.sv is a SystemVerilog real-number model for full-chip simulation, with the
+macro's pins (VDD and VREF as `real`, EN and RANGE as `logic`) and the die temperature as a
+`real` input. Running, its VREF is the core's equation with each temperature term a cubic,
+times the DC supply sensitivity; after EN rises, or the supply comes up through its start-up
+level with EN high, VREF stays at zero for the start-up delay and then settles with the
+start-up time constant. An unknown EN or RANGE is reported and drives VREF to 1e6 V.
+
+Its coefficients are never typed in. The model bench (benches/model.py, a command bench)
+simulates the core alone, the mirror alone and two whole-circuit transients at each corner,
+fits the coefficients, writes them to a file in its run folder, runs the model in Verilator
+and compares it with the whole circuit at the corner's supply and the far end of the supply
+range. `make coefficients` copies the files of tt, slow and fast at their own temperatures
+to model/reuvref_tt.coef, model/reuvref_slow.coef and model/reuvref_fast.coef, which a
+full-chip simulation loads. model/reuvref_tb.sv is a self-checking Verilator testbench, and
+model/reuvref_unknown_tb.sv the Icarus Verilog test of an unknown EN and a clean reset; both
+run in `make test`.
+
 ## The drawn core
 
 layout/reuvref_core.py places the 81 npn13G2 units as a 9 by 9 array with Q1's site in the
@@ -119,61 +177,6 @@ the OTA, which is not drawn yet, so it is not in this area. doc/reuvref_core_lay
 made from the GDS by doc/plot_layout.py (`make plot`).
 
 ![Drawn core](doc/reuvref_core_layout.png)
-
-## The real-number model
-
-model/reuvref.sv is a SystemVerilog real-number model for full-chip simulation, with the
-macro's pins (VDD and VREF as `real`, EN and RANGE as `logic`) and the die temperature as a
-`real` input. Running, its VREF is the core's equation with each temperature term a cubic,
-times the DC supply sensitivity; after EN rises, or the supply comes up through its start-up
-level with EN high, VREF stays at zero for the start-up delay and then settles with the
-start-up time constant. An unknown EN or RANGE is reported and drives VREF to 1e6 V.
-
-Its coefficients are never typed in. The model bench (benches/model.py, a command bench)
-simulates the core alone, the mirror alone and two whole-circuit transients at each corner,
-fits the coefficients, writes them to a file in its run folder, runs the model in Verilator
-and compares it with the whole circuit at the corner's supply and the far end of the supply
-range. `make coefficients` copies the files of tt, slow and fast at their own temperatures
-to model/reuvref_tt.coef, model/reuvref_slow.coef and model/reuvref_fast.coef, which a
-full-chip simulation loads. model/reuvref_tb.sv is a self-checking Verilator testbench, and
-model/reuvref_unknown_tb.sv the Icarus Verilog test of an unknown EN and a clean reset; both
-run in `make test`.
-
-## Datasheet
-
-doc/datasheet.md gives the pins, the operating conditions, the electrical characteristics
-(min, typ and max, each with its source and the run that made it), the area, the start-up
-and power-down behaviour, what is not specified and a comparison with published references,
-with the plots made by `make plots`.
-
-## What it needs
-
-- ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
-- KLayout's Python module (in `$PYTHON_EXE` here) for the layout script.
-- `signoff`, the machine's sign-off command, which the project needs and does not contain:
-  it runs the benches at every corner, holds each figure to the specification's limits
-  (signoff/reuvref.limits.toml and signoff/reuvref_core.limits.toml, copies of the locked
-  files), and for the drawn core runs DRC, LVS and extraction. Its last line is the verdict,
-  and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-  the pending list.
-- Verilator (5.046 here) and Icarus Verilog (13.0 here) for the model and its testbenches.
-- python3 with NumPy (the model bench's fits) and GNU make; `make plots` installs matplotlib
-  into a virtual environment under build/.
-
-## Use
-
-    make          # the core's GDS, then the whole circuit at the typical corner: VREF at both ranges, supply current
-    make test     # the short tests, the model's testbenches, the GDS from source and `signoff run` of both configurations, whole
-
-Other targets: `make model` (the model bench's probe and the model's testbench, built with
-Verilator), `make model-test` (the model's testbenches; `MODEL_COEFFICIENTS=FILE` picks
-another coefficient file, model/reuvref_tt.coef by default), `make coefficients` (the three
-corner files from the model bench), `make plot` (the layout plot), `make plots` (the
-datasheet's plots, about 25 minutes at two jobs) and `make clean`.
-
-`signoff sim signoff/reuvref.toml BENCH --corner tt` runs one bench at one corner, on the
-extracted core (`--schematic` for the core's schematic). .ci/run installs what the build uses
-and calls `make test`.
 
 ## Files
 
