@@ -268,24 +268,26 @@ wrdata {name}.txt v(vref) v(vdd) v(en)
 
 def startup_and_supply(folder, settings):
     """Start-up delay and time constant, DC supply sensitivity and start-up level from one run:
-    a 10 us supply ramp with EN low, EN rising at 15 us, a 0.1 V supply step at 35 us toward
-    the far end of the supply range, and a fall to 0.5 V over 15 us from 55 us. The start-up
-    level is the supply at which VREF drops 1 % out of regulation on that fall."""
+    a 10 us supply ramp with EN low, EN rising at 12 us, a 0.1 V supply step at 42 us toward
+    the far end of the supply range, and a fall to 0.5 V over 15 us from 62 us. The step waits
+    30 us after the edge, because at the slow corner, -20 C a step 20 us after it read the
+    sensitivity four times too high. The start-up level is the supply at which VREF drops 1 %
+    out of regulation on that fall."""
     vdd = settings["vdd"]
     stepped = vdd + (0.1 if vdd + 0.1 <= SUPPLY_ENDS[1] + 1e-9 else -0.1)
-    after_step = f"35u {vdd} 36u {stepped} 55u {stepped} 70u 0.5"
+    after_step = f"42u {vdd} 43u {stepped} 62u {stepped} 77u 0.5"
     time, vref, supply_v, enable_v = transient(folder, "startup_fit", "enable edge, supply step and fall",
                                                settings, f"0 0 10u {vdd} {after_step}",
-                                               f"0 0 15u 0 15.1u {vdd} {after_step}", 70, "0.2u")
-    before = model_fit.mean_between(time, vref, 30e-6, 35e-6)
-    after = model_fit.mean_between(time, vref, 50e-6, 55e-6)
+                                               f"0 0 12u 0 12.1u {vdd} {after_step}", 77, "0.2u")
+    before = model_fit.mean_between(time, vref, 37e-6, 42e-6)
+    after = model_fit.mean_between(time, vref, 57e-6, 62e-6)
     if before < 0.3:
         raise MeasureError(f"VREF did not start after the enable edge ({before:.4f} V)")
-    edge = model_fit.crossing(time, enable_v, vdd / 2, 14e-6)
+    edge = model_fit.crossing(time, enable_v, vdd / 2, 11e-6)
     delay, tau = model_fit.first_order_start(time, vref, edge, before)
-    delta = model_fit.mean_between(time, supply_v, 50e-6, 55e-6) - model_fit.mean_between(time, supply_v, 30e-6, 35e-6)
+    delta = model_fit.mean_between(time, supply_v, 57e-6, 62e-6) - model_fit.mean_between(time, supply_v, 37e-6, 42e-6)
 
-    falling = time >= 55e-6
+    falling = time >= 62e-6
     low = model_fit.np.nonzero(vref[falling] < 0.99 * after)[0]
     if len(low) == 0:
         raise MeasureError("VREF stayed in regulation down to 0.5 V")
