@@ -44,9 +44,10 @@ counts into build/gds/reuvref_core.gds.
 
 ## Results
 
-Figures of `signoff run --release` on both configurations at commit 9d08eb9, on 2026-12-25.
-Every row of signoff/reuvref.toml was met (32 of 32), and signoff/reuvref_core.toml gave
-CORE_VERDICT. The source column says what the row simulated: the whole circuit with the drawn
+Figures of `signoff run --release` on both configurations at commit 366b098, on 2026-12-25.
+Every row of signoff/reuvref.toml was met (32 of 32) and it caught its four planted faults,
+and signoff/reuvref_core.toml passed DRC, LVS, extraction, its drift rows and its layout
+fault. Both ended SIGNOFF PASS. The source column says what the row simulated: the whole circuit with the drawn
 core's extracted netlist inside the schematics of the other blocks (extracted), the
 SystemVerilog model with its bench's coefficients (model), or the drawn core's own checks.
 Corners: tt (1.2 V), slow (ss, 1.08 V, wcs passives and HBT) and fast (ff, 1.32 V, bcs);
@@ -86,7 +87,7 @@ the table of every row to spec/table.md beside it.
 | own row: the model's VREF error | -3 to 3 % | -0.68 % (fast, range 0, 110 C) | -0.68 to 0.43 % | model | met |
 | own row: the model's drift, box method | at most 50 ppm/C | 15.5 ppm/C (slow, range 1) | 7.0 to 15.5 ppm/C | model | met |
 | output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 254 uVrms (slow, range 1, 110 C) | 110 to 254 uVrms | extracted | missed, printed |
-| DRC and LVS of the drawn core | no violation, match | CORE_DRC_LVS | | drawn core | CORE_STATUS |
+| DRC and LVS of the drawn core | no violation, match | no violation, match | | drawn core | met |
 
 Thin margins: startup_settle (19.05 us) and skew_settle (19.35 us) against 20 us at the slow
 corner, -20 C, on the ramp start-up; the dip and enable peaks (8.9 and 8.1 %) against 10 % at
@@ -94,7 +95,25 @@ the fast corner.
 
 ## Release
 
-RELEASE_TEXT
+`signoff run --release` at commit 366b098 (2026-12-25):
+
+| Configuration | Verdict | Time |
+|---|---|---|
+| signoff/reuvref.toml | SIGNOFF PASS: lock, spec (32 of 32 rows) and faults (4 of 4) passed | 39 minutes (spec 1852 s, faults 474 s) |
+| signoff/reuvref_core.toml | SIGNOFF PASS: lock, drc, lvs, pex, spec (2 of 2) and faults (1 of 1) passed | 3.4 minutes |
+
+signoff/pending still holds three rows of the project's own, which the release bars do not
+read, and none of them is a row of the specification:
+
+| Key | Why it stands |
+|---|---|
+| kit_rule_scripts | the specification asks for an own script measuring two of the kit's rules (LU.b and the wide-metal spacing); signoff's DRC runs the kit's decks, which hold both rules, and the project writes no check that signoff makes |
+| mirror_gate_slew | the plan's 0.3 V/us slew of mirror_gate is not reached (about 0.2 V/us); every start-up, enable, restart and dip row holds at every corner without it |
+| noise_stretch | the stretch row on output noise (60 uVrms) is missed at 110 to 254 uVrms; it is printed and gates nothing |
+
+The commits after 366b098 change the model bench's fit run (the enable edge, supply step and
+slow fall now share one transient, and the step waits 30 us after the edge), the coefficient
+files it writes, and the documents. The .ci/run of the landing runs them all.
 
 reuvref has no clocked logic: EN and RANGE are decoded by the transistor inverters of
 reuvref_control. So there is no OpenROAD flow, no logic bench and no logic fault.
@@ -194,10 +213,9 @@ made from the GDS by doc/plot_layout.py (`make plot`).
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| r1_units_typed_wrong | R1's whole-unit count typed as 34 in place of 44 | the model's own drift (model_drift); the drift row too, in the runs of commit 41849fc |
+| r1_units_typed_wrong | R1's whole-unit count typed as 34 in place of 44 | the model's own drift, model_drift (347 to 371 ppm/C); the drift row caught it too in the run of commit 41849fc |
 | ota_inputs_swapped | the OTA's input pins swapped | startup_stuck |
 | release_tied_off | the release path's bias_n device with its gate on VSS | startup_release |
-| model_slope_sign | the sign of VEB's temperature slope typed wrong in the model | model_agreement |
+| model_slope_sign | the sign of VEB's temperature slope typed wrong in the model | model_agreement (up to 174 mV) |
 | layout_dummy_in_q2 | a dummy npn13G2 of the ring drawn as a Q2 unit | lvs of the drawn core |
 
-FAULT_TEXT

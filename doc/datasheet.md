@@ -50,7 +50,7 @@ Verilator with the coefficients that its bench fitted at that corner; "drawn cor
 core's own layout checks. Unless a row says otherwise, min and max are over the three
 corners, the three temperatures and both ranges, and typ is tt, 27 C.
 
-The figures are those of `signoff run --release` on signoff/reuvref.toml at commit 9d08eb9
+The figures are those of `signoff run --release` on signoff/reuvref.toml at commit 366b098
 (2026-12-25), in which all 32 rows were met. Where typ has two values they are range 0 and
 range 1.
 
@@ -108,11 +108,11 @@ model bench at each corner's own temperature:
 
 | Corner | Start-up level | Delay after the trigger | Time constant | Supply sensitivity |
 |---|---|---|---|---|
-| tt, 27 C | 0.916 V | 1.88 us | 0.94 us | 0.028 %/V |
-| slow, -20 C | 0.888 V | 2.36 us | 2.35 us | -0.045 %/V |
-| fast, 110 C | 0.946 V | 1.63 us | 0.86 us | 0.071 %/V |
+| tt, 27 C | 0.916 V | 1.82 us | 0.99 us | 0.028 %/V |
+| slow, -20 C | 0.899 V | 2.29 us | 2.42 us | -0.044 %/V |
+| fast, 110 C | 0.951 V | 1.58 us | 0.86 us | 0.071 %/V |
 
-These are the coefficient files of `make coefficients` at commit e79c47c. The start-up level
+These are the coefficient files of `make coefficients` at commit 4af27bf. The start-up level
 is the supply at which VREF falls 1 % out of regulation on a slow supply fall; the model holds VREF at zero below it and starts again when the supply comes back
 through it with EN high.
 
