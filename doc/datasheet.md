@@ -2,7 +2,7 @@
 
 reuvref is a sub-1 V current-mode (Banba) bandgap reference for the 1.2 V core rail of IHP
 SG13G2. It gives VREF of 0.50 V (RANGE low) or 0.80 V (RANGE high) into the gate of the
-next stage's error amplifier and 5 pF, untrimmed, and draws about 45 uA. The same macro sits
+next stage's error amplifier and 5 pF, untrimmed, and draws about 43 uA. The same macro sits
 in every processor tile, so its figures are given untrimmed and over process, supply and
 temperature.
 
@@ -35,7 +35,7 @@ clocked logic and no digital block, so there is no logic flow or timing view.
 |---|---|---|---|---|
 | supply VDD | 1.08 | 1.20 | 1.32 | V |
 | die temperature | -20 | 27 | 110 | C |
-| load on VREF | | 5 pF and a 10/1 um NMOS gate | 5 | pF |
+| load capacitance on VREF, with the gate of a 10/1 um NMOS | | 5 | 5 | pF |
 | source impedance of EN and RANGE in the benches | | 1 | | kOhm |
 
 The corners of every figure below are tt (typical MOS, passives and HBT, 1.20 V), slow (ss,
@@ -113,8 +113,9 @@ model bench at each corner's own temperature:
 | fast, 110 C | 0.951 V | 1.58 us | 0.86 us | 0.071 %/V |
 
 These are the coefficient files of `make coefficients` at commit 4af27bf. The start-up level
-is the supply at which VREF falls 1 % out of regulation on a slow supply fall; the model holds VREF at zero below it and starts again when the supply comes back
-through it with EN high.
+is the supply at which VREF falls 1 % out of regulation on a slow supply fall. The model
+holds VREF at zero below it and starts again when the supply comes back through it with EN
+high.
 
 ## Real-number model
 
@@ -196,4 +197,5 @@ VREF error of the 40 fixed-seed mismatch samples at tt, 27 C, both ranges
 
 ![Drawn core](reuvref_core_layout.png)
 
-The drawn core (doc/plot_layout.py, from build/gds/reuvref_core.gds of layout/reuvref_core.py).
+The drawn core (doc/plot_layout.py, from build/gds/reuvref_core.gds as layout/reuvref_core.py
+draws it at commit e0886e6).
