@@ -39,11 +39,11 @@ save v(vref) v(xdut.string_top) v(xdut.node_a) v(xdut.node_b) v(xdut.mirror_gate
 + v(xdut.cascode_gate) v(xdut.drain_b) v(xdut.xstartup.kick)
 
 * One operating point a temperature, each by Newton from the start values, then a transient
-* start-up (20 us ramp, 100 us) with gmin and source stepping off. A dc sweep of temp is not
+* start-up (20 us ramp, 50 us) with gmin and source stepping off. A dc sweep of temp is not
 * used: after a first point found by the transient, each later point converged to a state
 * 0.6 to 15 mV away from the operating point found at that temperature, depending on the
 * step, and source stepping in the sweep fell to the zero state at tt.
-optran 1 0 0 100n 100u 20u
+optran 1 0 0 100n 50u 20u
 let vrefs = vector(14)
 let index = 0
 foreach temp_c -20 -10 0 10 20 30 40 50 60 70 80 90 100 110

@@ -32,10 +32,10 @@ save v(xdut.equaliser_out) v(xdut.cascode_gate) i(v.xdut.vprobe_equaliser) v(vre
 + v(xdut.node_a) v(xdut.node_b) v(xdut.drain_b) v(xdut.string_top) v(xdut.xstartup.kick)
 + v(xdut.mirror_gate)
 
-* Newton from the start values, then a transient start-up (20 us ramp, 100 us) with gmin and
+* Newton from the start values, then a transient start-up (10 us ramp, 40 us) with gmin and
 * source stepping off, as in the loop bench. Each ac repeats its operating point the same
 * way, so an op before it is checked first and the ac's own state after it.
-optran 1 0 0 100n 100u 20u
+optran 1 0 0 100n 40u 10u
 
 * Voltage injection: tv = -v(equaliser_out)/v(cascode_gate)
 op

@@ -32,12 +32,12 @@ xload vref 0 reuvref_load
 set num_threads=1
 save v(xdut.ota_out) v(xdut.mirror_gate) i(v.xdut.vprobe) v(vref) v(xdut.string_top)
 + v(xdut.node_a) v(xdut.node_b) v(xdut.cascode_gate) v(xdut.drain_b) v(xdut.xstartup.kick)
-* Newton from the start values, then a transient start-up (20 us ramp, 100 us) with gmin and
+* Newton from the start values, then a transient start-up (10 us ramp, 40 us) with gmin and
 * source stepping off. On the extracted core Newton fails almost everywhere, the stepping
 * methods then ran for minutes and source stepping could end in the zero state, while the
 * transient reached the running state at every corner. Each ac repeats its operating point
 * the same way, so an op before it is checked first and the ac's own state after it.
-optran 1 0 0 100n 100u 20u
+optran 1 0 0 100n 40u 10u
 
 * Voltage injection: tv = -v(xdut.ota_out)/v(xdut.mirror_gate)
 op

@@ -27,9 +27,9 @@ rnominal nominal 0 1meg
 
 .control
 set num_threads=1
-* Newton from the start values, then a transient start-up (20 us ramp, 100 us) with gmin and
+* Newton from the start values, then a transient start-up (10 us ramp, 40 us) with gmin and
 * source stepping off, as in the psrr bench
-optran 1 0 0 100n 100u 20u
+optran 1 0 0 100n 40u 10u
 op
 let vref_op = v(vref)
 let string_top_op = v(xdut.string_top)

@@ -456,3 +456,14 @@ Five planted faults shared eight cores one each
    50), so four faults get two jobs each. The drift row caught the same slip at 305 to 357
    ppm/C in the run of commit 41849fc.
 
+
+.ci/run took 33.5 minutes
+   The .ci/run of commit e0886e6 on a clean clone passed (SIGNOFF PASS for both
+   configurations) in 2012 s, against 1567 s for commit 41849fc. Its spec check took 1499 s
+   for about 11,400 s of simulation on eight cores; the model bench's 24 runs were 666 s of
+   that, and the rest cost about a third more than the same benches had before. The six
+   benches that start from an operating point (drift, psrr, loop, equaliser, noise and
+   mismatch) spent most of each run in the transient that finds it, a 20 us ramp and 100 us
+   in all. A 10 us ramp and 40 us settle at every corner (the slowest start-up, slow and
+   -20 C, settles by 19 us from the start of a 10 us ramp), and the psrr run at slow, -20 C,
+   range 1 took 15.1 s against 23.1 s, with its worst rejection the same to 1e-5 dB.
