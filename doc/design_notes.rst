@@ -461,9 +461,14 @@ Five planted faults shared eight cores one each
    The .ci/run of commit e0886e6 on a clean clone passed (SIGNOFF PASS for both
    configurations) in 2012 s, against 1567 s for commit 41849fc. Its spec check took 1499 s
    for about 11,400 s of simulation on eight cores; the model bench's 24 runs were 666 s of
-   that, and the rest cost about a third more than the same benches had before. The six
-   benches that start from an operating point (drift, psrr, loop, equaliser, noise and
-   mismatch) spent most of each run in the transient that finds it, a 20 us ramp and 100 us
-   in all. A 10 us ramp and 40 us settle at every corner (the slowest start-up, slow and
-   -20 C, settles by 19 us from the start of a 10 us ramp), and the psrr run at slow, -20 C,
-   range 1 took 15.1 s against 23.1 s, with its worst rejection the same to 1e-5 dB.
+   that, and the rest cost about a third more than the same benches had before. The benches
+   that start from an operating point spent most of each run in the transient that finds it
+   (optran, a 20 us ramp and 100 us in all). psrr, loop, equaliser and mismatch now take a
+   10 us ramp and 40 us, which is 21 us past the slowest start-up (slow, -20 C, 19 us from
+   the start of a 10 us ramp): the psrr run at slow, -20 C, range 1 took 15.1 s against
+   23.1 s, with its worst rejection the same to 1e-5 dB, and the spread of 40 samples at
+   range 1 came out at 1.425559 % as before. In the drift bench 40 us left the operating
+   point at 0 C out of the running state (slow, range 1), so it takes a 20 us ramp and 50 us
+   (15.2968 ppm/C there, as before). The noise bench's rppd check failed with either
+   (a ratio of 2.8e12), so it keeps 100 us. These runs were ``signoff sim`` at the slow corner
+   (-20 and 110 C, range 1), the fast corner (-20 and 110 C, range 0) and tt (40 samples).

@@ -113,7 +113,12 @@ read, and none of them is a row of the specification:
 
 The commits after 366b098 change the model bench's fit run (the enable edge, supply step and
 slow fall now share one transient, and the step waits 30 us after the edge), the coefficient
-files it writes, and the documents. The .ci/run of the landing runs them all.
+files it writes, the start-up transient of the operating-point benches (design notes, .ci/run
+took 33.5 minutes) and the documents. The .ci/run of commit 2112ded on a clean clone with an
+empty HOME passed in 22.8 minutes: SIGNOFF PASS for both configurations, 32 of 32 rows (the
+same worst figures as above to the digits shown, the model's agreement at 0.48 mV), 4 of 4
+faults, and DRC, LVS and extraction of the drawn core. The commit after it changes this README
+and the design notes only.
 
 reuvref has no clocked logic: EN and RANGE are decoded by the transistor inverters of
 reuvref_control. So there is no OpenROAD flow, no logic bench and no logic fault.
