@@ -75,6 +75,27 @@ def table(temps, values):
 
 # Core alone
 
+# Control lines of the block decks, which write their vectors with one scale column
+DC_CONTROL = """.option reltol=1e-6 rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+
+def core_with_pair(settings):
+    """The core, its input pair biased near its running point: drains 0.41 V below the supply
+    and the tail 0.36 V below the gates, because the pair's gate current at the fast corner
+    moves VREF by 2 mV; its drain voltage does not."""
+    pair = f"{settings['vdd'] - 0.41:.6g}"
+    return f"""xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
+vpair_a pair_a 0 {pair}
+vpair_b pair_b 0 {pair}
+btail tail 0 v = v(node_a) - 0.36
+"""
+
+
 def core_sweep(folder, settings, half_width, step):
     """The core with both branch nodes driven at one voltage, swept around the guess at each
     fit temperature. The mirror's share of each branch is set afterwards from the currents.
@@ -83,26 +104,15 @@ def core_sweep(folder, settings, half_width, step):
     guess = f"{GUESS_V} + ({GUESS_V_PER_C})*(temper - {TEMP_REF_C})"
     ngspice(folder, "core", f"""* model bench: core alone
 {header(settings)}
-xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
-
-* Branch nodes driven, the output string fed twice the B current. The input pair is biased
-* near its running point, drains 0.41 V below the supply and the tail 0.36 V below the gates,
-* because its gate current at the fast corner moves VREF by 2 mV; its drain voltage does not.
-vpair_a pair_a 0 {settings['vdd'] - 0.41:.6g}
-vpair_b pair_b 0 {settings['vdd'] - 0.41:.6g}
-btail tail 0 v = v(node_a) - 0.36
+{core_with_pair(settings)}
+* Branch nodes driven, the output string fed twice the B current
 vsweep sweep 0 0
 ba node_a 0 v = {guess} + v(sweep)
 bb node_b 0 v = {guess} + v(sweep)
 btop 0 string_top i = -2*i(bb)
 btemp temperature 0 v = temper
 
-.option reltol=1e-6 rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc temp {start} {stop} {temp_step} vsweep {-half_width} {half_width + step / 2} {step}
+{DC_CONTROL}dc temp {start} {stop} {temp_step} vsweep {-half_width} {half_width + step / 2} {step}
 wrdata core.txt v(temperature) v(node_a) i(ba) i(bb) v(xcore.q2_base) v(string_top) v(string_tap)
 .endc
 .end
@@ -128,14 +138,13 @@ def core_at_ratio(block, ratio):
     return state
 
 
-def core_states(folder, settings, ratios=None):
-    """VEB, dVBE, I_B and the string at each fit temperature, widening the window if needed."""
+def core_states(folder, settings):
+    """The core's state at a 4:1 branch ratio at each fit temperature, widening the window if
+    the first misses it."""
     for half_width, step in WINDOWS:
         temps, blocks = core_sweep(folder, settings, half_width, step)
         try:
-            states = [core_at_ratio(block, 4.0 if ratios is None else ratio)
-                      for block, ratio in zip(blocks, ratios or [4.0] * len(blocks))]
-            return temps, blocks, states
+            return temps, blocks, [core_at_ratio(block, 4.0) for block in blocks]
         except MeasureError as error:
             reason = error
     raise MeasureError(f"the core's operating point is outside every window: {reason}")
@@ -146,21 +155,13 @@ def r2b_ohms(folder, settings, temps, states):
     branch = table(temps, [state["v"] for state in states])
     ngspice(folder, "r2b", f"""* model bench: R2b of the core at its bias
 {header(settings)}
-xcore node_a node_b string_top string_tap pair_a pair_b tail 0 reuvref_core
-vpair_a pair_a 0 {settings['vdd'] - 0.41:.6g}
-vpair_b pair_b 0 {settings['vdd'] - 0.41:.6g}
-btail tail 0 v = v(node_a) - 0.36
+{core_with_pair(settings)}
 ba node_a 0 v = {branch}
 bb node_b 0 v = {branch}
 bq2 xcore.q2_base 0 v = {branch}
 btemp temperature 0 v = temper
 
-.option reltol=1e-6 rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc temp {FIT_TEMPS[0]} {FIT_TEMPS[1]} {FIT_TEMPS[2]}
+{DC_CONTROL}dc temp {FIT_TEMPS[0]} {FIT_TEMPS[1]} {FIT_TEMPS[2]}
 wrdata r2b.txt v(temperature) v(node_b) i(bb)
 .endc
 .end
@@ -197,12 +198,7 @@ bcascode_gate cascode_gate 0 v = {top} - 0.5
 vgate mirror_gate 0 0
 btemp temperature 0 v = temper
 
-.option reltol=1e-6 rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vgate {vdd - 0.7:.4g} {vdd - 0.2:.4g} 0.01 temp {FIT_TEMPS[0]} {FIT_TEMPS[1]} {FIT_TEMPS[2]}
+{DC_CONTROL}dc vgate {vdd - 0.7:.4g} {vdd - 0.2:.4g} 0.01 temp {FIT_TEMPS[0]} {FIT_TEMPS[1]} {FIT_TEMPS[2]}
 wrdata mirror.txt v(temperature) i(ba) i(bdrain_a) i(bb) i(bdrain_b) i(btop)
 .endc
 .end
