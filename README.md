@@ -117,8 +117,10 @@ files it writes, the start-up transient of the operating-point benches (design n
 took 33.5 minutes) and the documents. The .ci/run of commit 2112ded on a clean clone with an
 empty HOME passed in 22.8 minutes: SIGNOFF PASS for both configurations, 32 of 32 rows (the
 same worst figures as above to the digits shown, the model's agreement at 0.48 mV), 4 of 4
-faults, and DRC, LVS and extraction of the drawn core. The commit after it changes this README
-and the design notes only.
+faults, and DRC, LVS and extraction of the drawn core. The commits after it change this
+README, the design notes, and the model bench's source, where one helper now writes the lines
+that two decks shared (its decks differ by blank lines only, and at tt, 27 C, range 1 it gave
+the same agreement, 0.2075 mV, in `signoff sim`).
 
 reuvref has no clocked logic: EN and RANGE are decoded by the transistor inverters of
 reuvref_control. So there is no OpenROAD flow, no logic bench and no logic fault.
