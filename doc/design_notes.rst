@@ -416,9 +416,11 @@ The mirror's fixture loops found wrong states, then hung
 Supply sensitivity from an unsettled reference
    A 0.1 V supply step 15 us after the enable edge gave 5.7e-4 /V at tt, 27 C, range 1,
    against 3.9e-4 /V between 1.08 and 1.32 V in the comparison run: the reference had not
-   settled to 10 uV. The step now comes 30 us after the supply ramp, which gave 2.8e-4 /V.
-   The step changes VREF by only 20 to 50 uV, so the figure scatters by about 2e-4 /V with
-   reltol 1e-4. That is worth under 0.05 mV at the far supply end.
+   settled to 10 uV. At the slow corner, -20 C, range 1, a step 20 us after the edge gave
+   1.19e-3 /V against -2.8e-4 /V from the comparison run. The step now waits 30 us after the
+   edge, which gave -4.4e-4 /V there and 2.8e-4 /V at tt, 27 C. The step changes VREF by only
+   20 to 50 uV, so the figure scatters by about 2e-4 /V with reltol 1e-4. That is worth under
+   0.05 mV at the far supply end.
 
 One start-up transient with EN toggled took 27 s
    The first fit run held the ramp, an EN pulse and the supply step in 115 us with
@@ -460,8 +462,9 @@ Five planted faults shared eight cores one each
 .ci/run took 33.5 minutes
    The .ci/run of commit e0886e6 on a clean clone passed (SIGNOFF PASS for both
    configurations) in 2012 s, against 1567 s for commit 41849fc. Its spec check took 1499 s
-   for about 11,400 s of simulation on eight cores; the model bench's 24 runs were 666 s of
-   that, and the rest cost about a third more than the same benches had before. The benches
+   (1000 s for 41849fc) for about 11,400 s of simulation on eight cores, of which the model
+   bench's 24 runs were 666 s. The folders of the 41849fc run do not give its per-bench times,
+   so where the rest of the difference came from was not measured. The benches
    that start from an operating point spent most of each run in the transient that finds it
    (optran, a 20 us ramp and 100 us in all). psrr, loop, equaliser and mismatch now take a
    10 us ramp and 40 us, which is 21 us past the slowest start-up (slow, -20 C, 19 us from
