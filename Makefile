@@ -83,17 +83,27 @@ model-test: build/model/tb/reuvref_tb build/model/unknown/reuvref_unknown_tb.vvp
 	vvp -n build/model/unknown/reuvref_unknown_tb.vvp +reuvref_coefficients=$(MODEL_COEFFICIENTS) | tee build/model/unknown/run.log
 	$(call model_summary,reuvref_unknown_tb,build/model/unknown/run.log)
 
-# Coefficient files for full-chip simulation, one for each corner at its own temperature,
-# from the model bench. They are committed, so rerun this after a change of the circuit.
-CORNER_TEMPERATURES := tt:27 slow:-20 fast:110
+# Coefficient files for full-chip simulation, one for each corner, from the model bench.
+# They are committed, so rerun this after a change of the circuit. The blocks are fitted over
+# temperature in any run, but the start-up comes from the run's own temperature, so each file
+# is made at -20 C on range 1, where every corner starts slowest; a file that settles before
+# the transistors would let a system check start too early. A missed row does not stop the
+# copy, because the committed-file rows judge the files that this target replaces; the bench
+# must still have run and written its file.
+CORNER_TEMPERATURES := tt:-20 slow:-20 fast:-20
 
 coefficients: netlists gds model
 	commit=$$(git describe --always --dirty); \
 	for pair in $(CORNER_TEMPERATURES); do \
 	  corner=$${pair%%:*}; temperature=$${pair#*:}; \
 	  rm -rf build/coefficients/$$corner; \
+	  mkdir -p build/coefficients; \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at temp=$$temperature --at range=1 \
-	    --out build/coefficients/$$corner -j 1 | grep '^model ' || exit 1; \
+	    --out build/coefficients/$$corner -j 1 > build/coefficients/$$corner.log 2>&1; \
+	  grep '^row ' build/coefficients/$$corner.log; \
+	  grep '^model .*fit_residual_mv=' build/coefficients/$$corner.log \
+	    || { echo "make coefficients: the model bench gave no figures at $$corner," \
+	           "see build/coefficients/$$corner.log"; exit 1; }; \
 	  found=$$(ls build/coefficients/$$corner/spec/model/*/reuvref.coef) || exit 1; \
 	  { echo "# Copied by make coefficients from a signoff sim run of commit $$commit"; \
 	    cat $$found; } > model/reuvref_$$corner.coef.partial && mv model/reuvref_$$corner.coef.partial model/reuvref_$$corner.coef; \

@@ -20,6 +20,9 @@ TEMP_REF_C = 27.0
 # Supply range of the specification
 SUPPLY_ENDS = (1.08, 1.32)
 
+# Sampling of the model's start-up for its settling time
+TRACE_NS = 20.0
+
 # Temperatures of the drift figure, as the drift bench takes them
 DRIFT_TEMPS = [-20.0 + 10.0 * k for k in range(14)]
 
@@ -280,7 +283,8 @@ def startup_and_supply(folder, settings):
     if before < 0.3:
         raise MeasureError(f"VREF did not start after the enable edge ({before:.4f} V)")
     edge = model_fit.crossing(time, enable_v, vdd / 2, 11e-6)
-    delay, tau = model_fit.first_order_start(time, vref, edge, before)
+    settling = time <= 42e-6
+    delay, tau = model_fit.first_order_start(time[settling], vref[settling], edge, before)
     delta = model_fit.mean_between(time, supply_v, 57e-6, 62e-6) - model_fit.mean_between(time, supply_v, 37e-6, 42e-6)
 
     falling = time >= 62e-6
@@ -289,7 +293,8 @@ def startup_and_supply(folder, settings):
         raise MeasureError("VREF stayed in regulation down to 0.5 V")
     vdd_start = float(supply_v[falling][low[0]])
     return {"supply_rel_per_v": (after - before) / (before * delta), "vdd_start_v": vdd_start,
-            "start_delay_s": delay, "start_tau_s": tau}
+            "start_delay_s": delay, "start_tau_s": tau,
+            "settle_s": model_fit.settling_time(time[settling], vref[settling], edge, before)}
 
 
 def compare_supplies(vdd):
@@ -315,24 +320,39 @@ def circuit_vrefs(folder, settings, supplies):
 
 # Model in Verilator
 
-def run_model(folder, coefficients, points):
+def run_model(folder, coefficients, points, trace_ns=0.0):
+    """VREF of the model at each point once settled, and with trace_ns its start-up at the first
+    point as (time after the enable edge, VREF) pairs."""
     if not PROBE.is_file():
         raise MeasureError(f"{PROBE} is missing; build it with `make model`")
+    if not Path(coefficients).is_file():
+        raise MeasureError(f"{coefficients} is missing")
+    name = Path(coefficients).stem
     listing = folder / "points.txt"
     listing.write_text("".join(f"{temp:g} {vdd:g} {range_select}\n" for temp, vdd, range_select in points))
-    result = subprocess.run([str(PROBE), f"+points={listing}", f"+reuvref_coefficients={coefficients}"],
-                            cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
+    command = [str(PROBE), f"+points={listing}", f"+reuvref_coefficients={coefficients}"]
+    if trace_ns:
+        command.append(f"+trace_ns={trace_ns:g}")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"model_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise MeasureError(f"the model failed (exit {result.returncode}); see model.log")
-    found = {}
+        raise MeasureError(f"the model failed on {coefficients} (exit {result.returncode}); see model_{name}.log")
+    found, trace = {}, []
     for line in result.stdout.splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[0] == "vref_v":
             found[int(fields[1])] = float(fields[2])
+        elif len(fields) == 4 and fields[0] == "vref_trace" and fields[1] == "0":
+            trace.append((1e-9 * float(fields[2]), float(fields[3])))
     if sorted(found) != list(range(len(points))):
-        raise MeasureError(f"the model printed {len(found)} of {len(points)} points; see model.log")
-    return [found[index] for index in range(len(points))]
+        raise MeasureError(f"the model printed {len(found)} of {len(points)} points; see model_{name}.log")
+    if trace_ns and len(trace) < 10:
+        raise MeasureError(f"the model printed {len(trace)} samples of its start-up; see model_{name}.log")
+    return [found[index] for index in range(len(points))], trace
+
+
+def model_settling_s(trace, final):
+    return model_fit.settling_time([time for time, _ in trace], [value for _, value in trace], 0.0, final)
 
 
 def main():
@@ -377,10 +397,20 @@ def main():
     supplies = compare_supplies(vdd)
     points = [(temp, supply, range_select) for supply in supplies]
     points += [(drift_temp, vdd, range_select) for drift_temp in DRIFT_TEMPS]
-    modelled = run_model(folder, coefficients, points)
+    modelled, trace = run_model(folder, coefficients, points, TRACE_NS)
     circuit = circuit_vrefs(folder, settings, supplies)
     errors = [1e3 * abs(model - transistors) for model, transistors in zip(modelled, circuit)]
     nominal = 0.5 + 0.3 * range_select
+
+    # The corner's committed file, which full-chip simulation loads, against the same runs
+    committed_file = ROOT / "model" / f"reuvref_{settings['SIGNOFF_CORNER']}.coef"
+    committed, committed_trace = run_model(folder, committed_file, points[:len(supplies)], TRACE_NS)
+    committed_errors = [1e3 * abs(model - transistors) for model, transistors in zip(committed, circuit)]
+
+    # 1 % settling after the enable edge: the transistors' from the start-up run
+    settle = values["settle_s"]
+    model_settle = model_settling_s(trace, modelled[0])
+    committed_settle = model_settling_s(committed_trace, committed[0])
 
     for supply, model, transistors, error in zip(supplies, modelled, circuit, errors):
         print(f"at {supply:g} V: model {model:.6f} V, transistors {transistors:.6f} V, {error:.3f} mV")
@@ -393,6 +423,12 @@ def main():
     print(f"vref_pct = {100 * (modelled[0] - nominal) / nominal:.6g}")
     print(f"drift_ppm_per_c = {model_fit.box_drift_ppm_per_c(DRIFT_TEMPS, modelled[len(supplies):]):.6g}")
     print(f"error_mv = {max(errors):.6g}")
+    print(f"committed_error_mv = {max(committed_errors):.6g}")
+    print(f"settle_us = {1e6 * settle:.6g}")
+    print(f"model_settle_us = {1e6 * model_settle:.6g}")
+    print(f"committed_settle_us = {1e6 * committed_settle:.6g}")
+    print(f"settle_lag_us = {1e6 * (model_settle - settle):.6g}")
+    print(f"committed_settle_lag_us = {1e6 * (committed_settle - settle):.6g}")
     return 0
 
 

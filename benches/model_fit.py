@@ -106,13 +106,41 @@ def mean_between(time, value, start, stop):
     return float(np.mean(np.asarray(value, dtype=float)[window]))
 
 
+def settling_time(time, value, edge, final, band=0.01):
+    """Time from `edge` until value stays within `band` of `final` to the end of the waveform,
+    interpolated between the last sample outside the band and the next."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    after = time >= edge
+    if after.sum() < 2:
+        raise MeasureError(f"fewer than two samples after the edge at {edge:g} s")
+    error = np.abs(value[after] - final) - band * abs(final)
+    outside = np.nonzero(error > 0)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == len(error) - 1:
+        raise MeasureError(f"the waveform is still outside {100 * band:g} % of {final:g} at its end")
+    times = time[after]
+    share = error[last] / (error[last] - error[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - edge)
+
+
 def first_order_start(time, value, edge, final):
-    """Delay and time constant of a rise to `final` that starts at `edge`: 10 % and 90 % crossings."""
-    t10 = crossing(time, value, 0.1 * final, edge)
-    t90 = crossing(time, value, 0.9 * final, t10)
-    tau = (t90 - t10) / math.log(9.0)
-    delay = t10 - edge - tau * math.log(1.0 / 0.9)
-    return max(delay, 0.0), tau
+    """Delay and time constant of a first-order rise to `final` that crosses 50 % where the
+    waveform does and enters the 1 % band when the waveform settles into it for good. The tail
+    decides when a system may use VREF, so the rise is matched there and at its middle; a fit
+    to the 10 and 90 % crossings settled 2.7 us early at tt, because the transistors' last
+    percent is slower than their rise."""
+    t50 = crossing(time, value, 0.5 * final, edge) - edge
+    t99 = settling_time(time, value, edge, final)
+    tau = (t99 - t50) / math.log(50.0)
+    delay = t50 - tau * math.log(2.0)
+    if tau <= 0.0:
+        raise MeasureError(f"the waveform settles ({t99:g} s) before it crosses half of final ({t50:g} s)")
+    if delay < 0.0:
+        return 0.0, t99 / math.log(100.0)
+    return delay, tau
 
 
 def box_drift_ppm_per_c(temps_c, vrefs):

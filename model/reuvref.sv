@@ -9,7 +9,9 @@
 // the mirror alone at -40, -12.5, 15, 42.5, 70, 97.5 and 125 C and the corner's supply. The
 // delay, time constant, supply sensitivity and start-up level come from one run of the whole
 // circuit at the file's fit temperature: an enable edge, a 0.1 V supply step and a slow
-// supply fall. The start-up overshoot (up to 8 % of final) and the output's
+// supply fall. The delay and time constant put the model's 50 % crossing and its 1 % settling
+// where the transistors' are, so the model never reports VREF settled early at that
+// temperature. The start-up overshoot (up to 8 % of final) and the output's
 // own RC are not modelled. A RANGE change while running moves VREF at once, and EN or RANGE
 // coming back from an unknown value with EN high starts the reference again.
 `timescale 1ns / 1ps

@@ -69,6 +69,27 @@ class StartUp(unittest.TestCase):
         self.assertAlmostEqual(found_delay, delay, delta=0.02e-6)
         self.assertAlmostEqual(found_tau, tau, delta=0.02e-6)
 
+    def test_a_slow_tail_sets_the_settling(self):
+        # a fast rise to 97 % and a slow last 3 %: the fit must not settle before the waveform
+        time = np.arange(0, 60e-6, 20e-9)
+        edge, final = 10e-6, 0.8
+        after = np.clip(time - edge - 1e-6, 0, None)
+        value = final * (1 - 0.97 * np.exp(-after / 1e-6) - 0.03 * np.exp(-after / 5e-6))
+        settle = model_fit.settling_time(time, value, edge, final)
+        found_delay, found_tau = model_fit.first_order_start(time, value, edge, final)
+        self.assertAlmostEqual(found_delay + found_tau * np.log(100.0), settle, delta=0.02e-6)
+        self.assertGreater(settle, 1e-6 + 1e-6 * np.log(97.0))
+
+    def test_settling_time_of_an_overshoot(self):
+        time = np.arange(0, 30e-6, 10e-9)
+        value = np.where(time < 5e-6, 0.0, np.where(time < 8e-6, 0.85, 0.8))
+        self.assertAlmostEqual(model_fit.settling_time(time, value, 2e-6, 0.8), 6e-6, delta=0.02e-6)
+
+    def test_a_waveform_that_never_settles_fails(self):
+        time = np.linspace(0, 1e-5, 100)
+        with self.assertRaises(MeasureError):
+            model_fit.settling_time(time, 0.5 * np.ones(100), 1e-6, 0.8)
+
     def test_a_waveform_that_never_rises_fails(self):
         time = np.linspace(0, 1e-5, 100)
         with self.assertRaises(MeasureError):
