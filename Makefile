@@ -12,7 +12,7 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists gds plot plots typical model model-test coefficients test signoff pending unit check-core clean
+.PHONY: all netlists gds plot plots typical model model-test coefficients crossings test signoff pending unit check-core clean
 
 all: typical
 
@@ -108,6 +108,22 @@ coefficients: netlists gds model
 	  { echo "# Copied by make coefficients from a signoff sim run of commit $$commit"; \
 	    cat $$found; } > model/reuvref_$$corner.coef.partial && mv model/reuvref_$$corner.coef.partial model/reuvref_$$corner.coef; \
 	done
+
+# Crossings of the specification's ranges beyond the three corners (slow MOS with fast
+# passives and the reverse, each corner at the other supply end), outside CI because they
+# take longer than it allows. The results are recorded in the design notes with their run.
+CROSSINGS := ss_bcs,ff_wcs,slow_high,fast_low,tt_low,tt_high
+CROSSING_BENCHES := main loop psrr equaliser startup enable
+
+crossings: netlists gds
+	mkdir -p build/crossings
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim signoff/reuvref_crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep -E '^row |exited|error' build/crossings/$$bench.log; \
+	done; \
+	exit $$status
 
 test: unit model-test gds signoff
 

@@ -96,14 +96,18 @@ Phase margin of 11 to 30 degrees
    the driver, so its zero was in the right half-plane. The non-dominant pole at mirror_gate
    (seven 48/6 um mirror units, about 17 pF) is near 1 MHz. Fix: 28.8 pF (12 units of 40/40 um,
    close to the plan's 27 pF) and about 10 kOhm: 70.8, 73.9 and 78.1 degrees at 350, 300 and
-   220 kHz (loop bench, tt, range 1).
+   220 kHz (loop bench, tt, range 1). The cascoded circuit later took it down to 21.6 pF
+   (nine units, see Cascoded mirror and equaliser).
 
 Slew of mirror_gate below the plan's figure
    With 28.8 pF of Miller capacitance and a 4.4 uA tail at 27 C, the OTA slews mirror_gate at
    about 0.15 V/us, half the 0.3 V/us of the plan (first review, finding 6). The kick, not the
    OTA, moves mirror_gate at start: the mirror's gate-source voltage slews at 0.70 V/us
    (startup deck, slow corner, -20 C, range 1, run by hand), and the startup and enable rows
-   hold at every corner. A slew boost is left for a later revision.
+   hold at every corner. A slew boost is left for a later revision. With the 21.6 pF of the
+   released circuit the slew is about 0.2 V/us, and the start-up's last microseconds at the
+   slow corner were later traced to cascode_gate rather than to this slew (design review,
+   line 47).
 
 Supply current over the row at 110 C
    supply bench, tt, range 1: 50.4, 54.2 and 60.8 uA at -20, 27 and 110 C against 60 uA. The
@@ -122,8 +126,10 @@ Noise bench read its check from the wrong plot
 Supply rejection
 ----------------
 
-The psrr row is not met: 26.7 to 41.5 dB, with 31.1 to 50.8 dB at DC, in the signoff run of
-2026-12-24 on commit 1aab512. The 10 kHz end is the worst point at every corner, range and
+The first cut missed the psrr row: 26.7 to 41.5 dB, with 31.1 to 50.8 dB at DC, in the signoff run of
+2026-12-24 on commit 1aab512. The cascoded mirror with its equaliser (next section) met it,
+47.2 dB at worst in the release run of commit 366b098, and the notes here stay as the record
+of the first cut. The 10 kHz end is the worst point at every corner, range and
 temperature of that run: with the loop at 300 kHz, its gain at 10 kHz is about 30 dB, and
 the mirror's open-loop supply sensitivity there is set by M3's drain at 0.80 V against M1
 and M2 at VEB (finding 3b of the first review). The 28.8 pF Miller capacitor lowered the
@@ -142,9 +148,9 @@ were not kept, and none was rerun on the present circuit):
 - cascodes on M1 and M2 biased from a replica of string_top: 53.6 dB at DC but 36.5 dB at
   10 kHz, and no running operating point in the cold.
 
-None reached 40 dB at 10 kHz, so the plain mirror stands, and the row is in signoff/pending
-with its best figure. The route left to try is the plan's last: an OTA whose output follows
-VDD above the loop's bandwidth.
+None reached 40 dB at 10 kHz, so the plain mirror stood, and the row went to signoff/pending
+with its best figure until the cascodes on M1 and M2, with their gate set by the equaliser,
+met it (next section).
 
 Cascoded mirror and equaliser
 -----------------------------
@@ -475,3 +481,29 @@ Five planted faults shared eight cores one each
    (15.2968 ppm/C there, as before). The noise bench's rppd check failed with either
    (a ratio of 2.8e12), so it keeps 100 us. These runs were ``signoff sim`` at the slow corner
    (-20 and 110 C, range 1), the fast corner (-20 and 110 C, range 0) and tt (40 samples).
+
+Model start-up and the committed files
+--------------------------------------
+
+The model settled before the transistors
+   The model's start-up delay and time constant were fitted to the 10 and 90 % crossings of
+   VREF after the enable edge. At tt, 27 C, range 1 the model then reached 1 % of its final
+   value at 6.4 us against the transistors' 9.1 us, because the transistors' last percent is
+   slower than their rise, so a system check timed on the model would start too early. The
+   fit now matches the 50 % crossing and the 1 % settling (benches/model_fit.py), and the
+   bench prints both settling times. In ``signoff sim signoff/reuvref.toml model`` at every
+   corner, temperature and range on the working tree that became commit ebe7a87, before its
+   coefficient files were rewritten,
+   the model settled 0.010 to 0.072 us after the transistors, the transistors in 6.97 to
+   11.53 us.
+
+The committed files were never compared
+   The rows compared only the file that the model bench fits in its own run. The committed
+   files, which full-chip simulation loads, were fitted at each corner's own temperature, so
+   the tt file settled 2.6 us before the transistors at -20 C. The bench now also runs the
+   corner's committed file against the same transistor run (rows model_committed and
+   model_committed_settle), and ``make coefficients`` fits every corner at -20 C on range 1,
+   where each corner starts slowest (9.04, 11.53 and 7.49 us at tt, slow and fast in the run
+   above). ``make coefficients`` first stopped at the fast corner, because the sim that writes
+   the new file also judges the stale one and exits non-zero on its miss; it now copies the
+   file whenever the bench printed its figures, and prints the rows.

@@ -72,9 +72,11 @@ First review
        100 kOhm string. The kick slews the mirror's gate-source voltage at 0.70 V/us (startup
        deck, slow corner, -20 C, range 1, run by hand). The OTA's own slew, tail current over
        the Miller capacitor, fell to 0.15 V/us when that capacitor grew to 28.8 pF for phase
-       margin; it is below the plan's 0.3 V/us (listed in signoff/pending), and start-up
-       still settles in 12.35 us at the slow corner (startup bench, signoff run of
-       2026-12-24 on commit 1aab512).
+       margin, and is about 0.2 V/us with the 21.6 pF of the released circuit. It is below
+       the plan's 0.3 V/us (listed in signoff/pending). The cascoded circuit settles in
+       19.05 us at the slow corner, -20 C, range 1 (startup bench, release run of commit
+       366b098), and the fifth review below (line 47) traces its last microseconds to cascode_gate,
+       not to this slew.
      - startup bench at the slow corner, -20 C, range 1, with the mirror_gate recovery time
        printed
    * - 7
@@ -83,7 +85,7 @@ First review
      - serious
      - PTAT and VEB coefficients fitted from block simulations at the same corner, and the
        mirror ratio at its real VDS.
-     - model bench (not built yet, listed in signoff/pending)
+     - model bench (model_agreement, model_drift and the model's own rows)
    * - 8
      - With the OTA inputs swapped, node_a = node_b is still a DC solution, so DC benches
        pass, and a margin formula may pass a positive-feedback loop.
@@ -116,7 +118,7 @@ First review
      - minor
      - The second-stage driver is four load units at four times the load current, so the
        pair's drains sit at one voltage; the capacitor's area is counted.
-     - main and drift benches at every corner; the area of the drawn core (not drawn yet)
+     - main and drift benches at every corner; the area of the drawn core (README)
 
 Second review
 -------------
@@ -362,3 +364,119 @@ notes (Model bench).
      - minor
      - Every figure of the datasheet names its source and the run that made it.
      - doc/datasheet.md
+
+Fifth review: the released circuit, and the plan for its modes
+--------------------------------------------------------------
+
+The released circuit was read as at a design review, with a few short runs at points the rows
+do not visit, and the plan for its modes (defined inputs, the curvature trim and the buffered
+output) was then read and worked by hand and with short runs of the kit's devices. Lines 34 to
+47 are its findings. The "Fix" column says what the project has done; a fix not built yet says
+so, and its row is in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The kit's LU.b, as signoff's DRC runs it, counts any p+ in PWell as a tie, contacted or
+       not, and flags an N+ area only when no part of it is near one. On the drawn core 72
+       collector strips lay farther than 20 um from a contacted tie, up to about 49 um.
+     - serious
+     - Contacted ptap lines on VSS through the bipolar array, symmetric about its centroid; a
+       script of the project measures LU.b as the specification states it.
+     - layout/latchup.py in ``make test``; DRC and LVS of the core; spread and drift rows
+   * - 35
+     - EN and RANGE drive minimum-size inverters with no pull and no hysteresis: EN at 0.5 V
+       draws 16.4 uA in the control block, RANGE at 0.50 to 0.60 V takes the circuit to 53.5
+       to 59.6 uA (tt, 27 C), and a floating EN leaves the power-down switches half on.
+     - serious
+     - A weak pull-down, a Schmitt trigger and long channels at every input, and a glitch
+       filter on EN.
+     - own rows: EN floating, supply current with an input at VDD/2, thresholds printed
+   * - 36
+     - The datasheet gave the supply current at tt only; fast, 1.32 V, 110 C draws 52.8 uA.
+     - minor
+     - The supply bench prints at every corner; the datasheet quotes the worst beside the
+       locked tt row.
+     - supply_corners row (70 uA, a ceiling of the project's own)
+   * - 37
+     - The lock's spread row had no lower limit, so the lower 3-sigma value (-2.00 %) was never
+       judged, and README quoted +1.43 % as the worst.
+     - serious
+     - The lock's row has min = -3; documents quote both values and 3 sigma about the mean
+       (1.72 %).
+     - spread row, both limits
+   * - 38
+     - The datasheet compared the core's area with whole published references.
+     - minor
+     - Area left out of the comparison until the macro is drawn; the core's area is quoted as
+       the core's.
+     - doc/datasheet.md
+   * - 39
+     - The crossings of process, passives, temperature and supply that the specification asks
+       for were not recorded.
+     - minor
+     - Each block's shortest bench runs once at the crossings (``make crossings``), recorded in
+       doc/design_notes.rst.
+     - the recorded runs
+   * - 40
+     - doc/design_review.rst and doc/design_notes.rst cited the 28.8 pF capacitor, 12.35 us
+       settling, an unbuilt model and an undrawn core, and called the psrr row unmet.
+     - minor
+     - Brought up to date.
+     - reading
+   * - 41
+     - A buffer cannot meet a speed row inside the current budget: 8.8 uA are left at tt,
+       110 C once Q3's mirror unit is added, and a Miller buffer dips 36 mV on a 0 to 10 uA
+       step into 100 pF against 5 mV.
+     - serious
+     - Not built. Plan: DC load at most 1 uA, an output stage whose speed does not rest on
+       gm2 over the load.
+     - reuvref_buffer in signoff/pending
+   * - 42
+     - Shorting the filter's resistor during start-up adds 50 pF to VREF, and VREF reaches 1 %
+       at 35 us against 20 us.
+     - serious
+     - Not built. Plan: the buffer takes VREF directly during start-up and charges the
+       filter's capacitor, which is switched in once VREF has settled.
+     - reuvref_buffer in signoff/pending
+   * - 43
+     - The filter's node cannot carry the leakage it sees (32 mV from an off NMOS at ff,
+       110 C against about 1.5 mV).
+     - serious
+     - Not built. Plan: two switches in series with a guarded middle node, the resistor sized
+       against leakage, the capacitor discharged in power-down.
+     - reuvref_buffer in signoff/pending
+   * - 44
+     - The CURV codes move the slope as well as the curvature, by about 147 ppm/C at the
+       strength that removes the bow.
+     - serious
+     - Not built. Plan: Q3 at about e times Q1's current density, each code with its own R3
+       tap, the default code off.
+     - reuvref_curvature in signoff/pending
+   * - 45
+     - R4 loads the core loop's nodes and raises the spread to about 2.5 % (3 sigma); one R4
+       into both nodes would hold the core at zero at start.
+     - serious
+     - Not built. Plan: R4 split 4:1 as R2 is, the spread printed at every code.
+     - reuvref_curvature in signoff/pending
+   * - 46
+     - An RC filter near 1 kHz does not bring VREF_BUF under 60 uVrms: VREF's flicker noise
+       leaves 82 uVrms at slow, 1.08 V, 110 C, range 1.
+     - serious
+     - Not built. Plan: the sources (mirror, bias cell, OTA loads) come down first.
+     - noise_stretch and reuvref_buffer in signoff/pending
+   * - 47
+     - The start-up margin (19.05 us against 20 us at slow, -20 C, range 1) was put down to the
+       slew of mirror_gate, but mirror_gate is within 1 % by 13.35 us; cascode_gate stays near
+       0 V under the kick-gated pull-down until about 16.5 us and rises through the
+       equaliser's dominant pole, and VREF follows it.
+     - serious
+     - Release cascode_gate earlier and speed the equaliser after the release; aim 17 us.
+     - startup_settle and skew_settle rows
