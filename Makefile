@@ -12,7 +12,7 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists gds plot plots typical model model-test coefficients crossings test signoff pending unit check-core clean
+.PHONY: all netlists gds plot plots typical model model-test coefficients crossings latchup test signoff pending unit check-core clean
 
 all: typical
 
@@ -26,6 +26,10 @@ gds: $(GDS)
 
 $(GDS): layout/reuvref_core.py spice/make_core.py
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/reuvref_core.py --output $@
+
+# LU.b as the specification states it, which the kit's deck does not check
+latchup: gds
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/latchup.py $(GDS) reuvref_core
 
 plot: gds
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) doc/plot_layout.py
@@ -125,7 +129,7 @@ crossings: netlists gds
 	done; \
 	exit $$status
 
-test: unit model-test gds signoff
+test: unit model-test gds latchup signoff
 
 unit: check-core
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

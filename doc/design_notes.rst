@@ -507,3 +507,22 @@ The committed files were never compared
    above). ``make coefficients`` first stopped at the fast corner, because the sim that writes
    the new file also judges the stale one and exits non-zero on its miss; it now copies the
    file whenever the bench printed its figures, and prints the rows.
+
+Latch-up ties in the drawn core
+-------------------------------
+
+Collector strips beyond 20 um of a contacted tie
+   The first drawing had one contacted tie, the ptap ring around the whole core, and passed
+   signoff's DRC, because the kit's LU.b counts any p+ Activ in PWell as a tie and the cells'
+   own uncontacted p+ rings sit beside every collector. layout/latchup.py, run on the GDS of
+   commit 1240a2f, found 72 of the 125 N+ areas in PWell with parts beyond 20 um, the worst
+   49.92 um. Fix: contacted ptap lines on VSS between the bipolar sites and around the dummy
+   ring, joined to the ring on Metal1, with the sites moved apart by the same gap on each side
+   of the centre so that the common centroid holds (tests/test_layout_core.py). The worst
+   distance is now 11.00 um, DRC and LVS pass (``signoff run signoff/reuvref_core.toml --only
+   drc,lvs``, area 20623 um2), and ``signoff sim signoff/reuvref.toml mismatch drift loop``
+   on the extracted core gave a spread of -2.04 to +1.40 % (3 sigma about the mean 1.72 %),
+   drift 4.93 to 15.54 ppm/C and phase margin 62.27 deg at worst, against -2.00 to +1.43 %,
+   15.5 ppm/C and 62.2 deg before. The spread moved because the extracted netlist lists its
+   devices in another order (the two netlists were compared), so the fixed seed draws them
+   differently.

@@ -33,6 +33,15 @@ RING_GAP = 2.0
 RING_WIDTH = 0.8
 BLOCK_GAP = 3.0
 
+# Tie lines through the bipolar grid: a contacted ptap line between the sites and one around
+# the dummy ring, so that every collector lies within 20 um of a contacted tie (LU.b). Each
+# line takes TIE_GAP between the pSD edges of its neighbours, which leaves Act.b to the
+# cells' own p+ rings.
+TIE_GAP = 0.34
+TIE_WIDTH = 0.30
+TIE_METAL = 0.26
+CONTACT_PITCH = 0.5
+
 # Resistor array. Every unit stands upright in a grid of columns, and each column holds
 # units of one string in series, linked head to head on Metal1. A string runs through its
 # columns in a serpentine (down, up, down), its columns joined on Metal2 tracks above and
@@ -269,7 +278,7 @@ def draw_bipolars(canvas, npn, box):
     nets = {"q1": "node_a", "q2": "q2_base"}
 
     def centre(row, column):
-        return (column + 1) * pitch_x - box.left, (row + 1) * pitch_y - box.bottom
+        return (column + 1) * pitch_x + tie_shift(column) - box.left, (row + 1) * pitch_y + tie_shift(row) - box.bottom
 
     for (row, column), role in roles.items():
         x, y = centre(row, column)
@@ -332,7 +341,49 @@ def draw_bipolars(canvas, npn, box):
             for level in levels:
                 canvas.square("Via3", x, level, VIA)
             tops.append((net, x, min(levels)))
-    return {"right": (size + 2) * pitch_x, "top": (size + 2) * pitch_y, "verticals": tops, "rows": rows_y}
+
+    # Tie lines: two between the sites each way, and a frame just outside the dummies
+    inner = (make_core.SITES - 1) * TIE_GAP
+    right, top = (size + 2) * pitch_x + inner, (size + 2) * pitch_y + inner
+    xs = [-TIE_GAP / 2, right + TIE_GAP / 2]
+    ys = [-TIE_GAP / 2, top + TIE_GAP / 2]
+    for site in range(1, make_core.SITES):
+        index = site * make_core.SITE_UNITS
+        xs.append((index + 1) * pitch_x + tie_shift(index) - TIE_GAP / 2)
+        ys.append((index + 1) * pitch_y + tie_shift(index) - TIE_GAP / 2)
+    tie_grid(canvas, sorted(xs), sorted(ys))
+
+    # The right frame line stands in the gap to the resistors
+    return {"right": right, "top": top + TIE_GAP, "verticals": tops, "rows": rows_y,
+            "tie_x": sorted(xs), "tie_y": sorted(ys)}
+
+
+def tie_shift(index):
+    """Room taken by the tie lines between the sites before unit row or column index."""
+    return TIE_GAP * min(max(index // make_core.SITE_UNITS, 0), make_core.SITES - 1)
+
+
+def tie_grid(canvas, xs, ys):
+    """Contacted ptap lines on the centre lines xs (upright) and ys (across), joined where they cross."""
+    half, metal = TIE_WIDTH / 2, TIE_METAL / 2
+    left, right, bottom, top = xs[0], xs[-1], ys[0], ys[-1]
+    for x in xs:
+        canvas.box("Activ", x - half, bottom - half, x + half, top + half)
+        canvas.box("pSD", x - half - 0.12, bottom - half - 0.12, x + half + 0.12, top + half + 0.12)
+        canvas.box("Metal1", x - metal, bottom - metal, x + metal, top + metal)
+        steps = max(1, round((top - bottom) / CONTACT_PITCH))
+        for step in range(steps + 1):
+            canvas.square("Cont", x, bottom + (top - bottom) * step / steps, 0.16)
+    for y in ys:
+        canvas.box("Activ", left - half, y - half, right + half, y + half)
+        canvas.box("pSD", left - half - 0.12, y - half - 0.12, right + half + 0.12, y + half + 0.12)
+        canvas.box("Metal1", left - metal, y - metal, right + metal, y + metal)
+        # contacts between the upright lines, clear of their own
+        for start, stop in zip(xs, xs[1:]):
+            start, stop = start + 0.4, stop - 0.4
+            steps = max(1, round((stop - start) / CONTACT_PITCH))
+            for step in range(steps + 1):
+                canvas.square("Cont", start + (stop - start) * step / steps, y, 0.16)
 
 
 # Resistor array
@@ -690,6 +741,12 @@ def draw_ring(canvas, array, block, capacitors, band, quad):
     for x, y in block["vss"]:
         canvas.box("Metal2", x, y - 0.15, right + 0.3, y + 0.15)
         canvas.via(1, right, y)
+
+    # Tie lines of the bipolar grid, joined to the ring on Metal1
+    for x in array["tie_x"]:
+        canvas.box("Metal1", x - TIE_METAL / 2, bottom, x + TIE_METAL / 2, array["tie_y"][0])
+    for y in array["tie_y"]:
+        canvas.box("Metal1", left, y - TIE_METAL / 2, array["tie_x"][0], y + TIE_METAL / 2)
 
     # The pair's own tie, closed by the ring's top side
     tie_ring(canvas, quad["left"] - 1.5, quad["bottom"], quad["right"] + 1.5, top, sides=("bottom", "left", "right"))

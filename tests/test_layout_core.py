@@ -87,5 +87,22 @@ class ResistorPlan(unittest.TestCase):
                     layout.plan()
 
 
+class BipolarGrid(unittest.TestCase):
+    def test_tie_lines_keep_the_common_centroid(self):
+        size = make_core.SITES * make_core.SITE_UNITS
+
+        def place(index):
+            return index * 6.70 + layout.tie_shift(index)
+
+        for index in range(-1, size + 1):
+            self.assertAlmostEqual(place(index) + place(size - 1 - index), place(-1) + place(size), msg=index)
+
+    def test_tie_line_at_every_site_boundary(self):
+        for site in range(1, make_core.SITES):
+            index = site * make_core.SITE_UNITS
+            self.assertAlmostEqual(layout.tie_shift(index) - layout.tie_shift(index - 1), layout.TIE_GAP)
+            self.assertEqual(layout.tie_shift(index + 1), layout.tie_shift(index))
+
+
 if __name__ == "__main__":
     unittest.main()

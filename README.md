@@ -186,8 +186,13 @@ layout/reuvref_core.py places the 81 npn13G2 units as a 9 by 9 array with Q1's s
 centre and a ring of 40 dummies whose terminals all sit on VSS, the 353 rppd units of R1,
 R2a, R2b and R3 in columns interleaved in proportion to their counts with dummy columns at
 both ends, the input pair as a cross-coupled quad with its own tie, the two node_a lag
-capacitors, and a contacted ptap ring around the whole. The arrangement is described at the
-top of the script.
+capacitors, and a contacted ptap ring around the whole. Contacted ptap lines on VSS run
+between the bipolar sites and around the dummy ring, placed symmetrically so that the common
+centroid holds, because the kit's LU.b check counts any p+ as a substrate tie, contacted or
+not, and passed the first drawing with collector strips up to 49.9 um from a contacted tie.
+layout/latchup.py measures the rule as the specification states it (every part of every N+
+area in PWell within 20 um of a ptap with contacts and Metal1) and `make latchup`, part of
+`make test`, runs it on the core. The arrangement is described at the top of the script.
 
 | Figure | Value |
 |---|---|
@@ -209,7 +214,7 @@ made from the GDS by doc/plot_layout.py (`make plot`).
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, the top level, and the core's generator |
-| layout/ | reuvref_core.py, the klayout.db script of the core |
+| layout/ | reuvref_core.py, the klayout.db script of the core; latchup.py, the check of LU.b as the specification states it |
 | benches/ | ngspice decks, one for each bench the rows name; model.py and model_fit.py, the model bench; load.spice (the next stage on VREF), reuvref_probed.spice (the top level with probe points), running_state.spice (operating-point start values) |
 | model/ | reuvref.sv (the model), reuvref_probe.sv (the model bench's driver), reuvref_tb.sv and reuvref_unknown_tb.sv (the testbenches), reuvref_expected.svh (the testbenches' own reader and equation), the three generated coefficient files |
 | signoff/ | reuvref.toml (every row, on the extracted core), reuvref_core.toml (the drawn core: DRC, LVS, drift), the locked limits copies, pending |

@@ -61,6 +61,7 @@ range 1.
 | VREF against nominal | tt, 27 C | | -0.18, -0.19 | | % | extracted |
 | VREF against nominal | | -0.67 | | 0.43 | % | extracted |
 | untrimmed spread, mean minus and plus 3 sigma of 40 mismatch samples | tt, 27 C | -2.00 | | 1.43 | % | extracted |
+| untrimmed spread, 3 sigma about the mean | tt, 27 C | | | 1.72 | % | extracted |
 | drift, box method over -20 to 110 C | each corner and range | 4.9 | 4.9, 5.3 | 15.5 | ppm/C | extracted |
 | lowest supply rejection from DC to 10 kHz | | 47.2 | 59.4, 55.8 | | dB | extracted |
 | lowest supply rejection from DC to 10 kHz | VDD 1.08 and 1.32 V | 45.9 | | | dB | extracted |
@@ -150,19 +151,21 @@ own RC, and moves VREF at once when RANGE changes while running.
 
 ## Comparison with published references
 
-| Design | Untrimmed spread | Drift | PSRR at 10 kHz | Supply current | Area |
-|---|---|---|---|---|---|
-| reuvref (extracted, run above) | -2.00 to 1.43 % (mean and 3 sigma, 40 samples) | 4.9 to 15.5 ppm/C (-20 to 110 C, all corners) | 47.2 dB worst, 55.8 dB typ | 43 uA typ | 0.021 mm2, core only |
-| Current-mode reference with parasitic vertical bipolars, 0.6 um CMOS, 603 mV: reference [10] of Design of a CMOS Voltage Reference Source using Geometric Programming (São Paulo, 2010), sections 2.3 and 2.5, Table 2.1 | not given | 15 ppm/C (0 to 100 C) | 44 dB | 18 uA | 0.24 mm2 |
-| MOS-only reference, 0.35 um CMOS, 670 mV: reference [8] of the same thesis, sections 2.1 and 2.5 | sigma 3.1 % | 10 to 20 ppm/C (0 to 80 C) | 47 dB at 100 Hz | 0.07 uA | 0.045 mm2 |
-| DTMOS reference, 650 mV: reference [9] of the same thesis, sections 2.2 and 2.5 | 2 % | 57 ppm/C (-20 to 100 C) | not given | 1.2 uA | 0.063 mm2 |
-| 1.2 V bandgap with dynamic element matching: A Low-Noise Bandgap Voltage Reference Employing Dynamic Element Matching (MIT, 2011), section 5.1, Table 5.1 | 25.2 mV over three chips without DEM (2.0 % of 1.23 V), 0.74 mV with DEM | | | | |
+| Design | Untrimmed spread | Drift | PSRR at 10 kHz | Supply current |
+|---|---|---|---|---|
+| reuvref (extracted, run above) | -2.00 to 1.43 % (mean minus and plus 3 sigma, 40 samples; 3 sigma 1.72 %) | 4.9 to 15.5 ppm/C (-20 to 110 C, all corners) | 47.2 dB worst, 55.8 dB typ | 43 uA typ |
+| Current-mode reference with parasitic vertical bipolars, 0.6 um CMOS, 603 mV: reference [10] of Design of a CMOS Voltage Reference Source using Geometric Programming (São Paulo, 2010), sections 2.3 and 2.5, Table 2.1 | not given | 15 ppm/C (0 to 100 C) | 44 dB | 18 uA |
+| MOS-only reference, 0.35 um CMOS, 670 mV: reference [8] of the same thesis, sections 2.1 and 2.5 | sigma 3.1 % | 10 to 20 ppm/C (0 to 80 C) | 47 dB at 100 Hz | 0.07 uA |
+| DTMOS reference, 650 mV: reference [9] of the same thesis, sections 2.2 and 2.5 | 2 % | 57 ppm/C (-20 to 100 C) | not given | 1.2 uA |
+| 1.2 V bandgap with dynamic element matching: A Low-Noise Bandgap Voltage Reference Employing Dynamic Element Matching (MIT, 2011), section 5.1, Table 5.1 | 25.2 mV over three chips without DEM (2.0 % of 1.23 V), 0.74 mV with DEM | | | |
 
 The thesis from São Paulo is in Portuguese; its title is given in translation. Its bibliography
 is cut from the copy read here, so its references are named by their numbers. Our spread is a
 simulated mean and 3 sigma of 40 samples of mismatch at one corner, theirs are measured over a
-few chips, so the rows compare orders of magnitude rather than figures. Our area is the drawn
-core alone.
+few chips, so the rows compare orders of magnitude rather than figures. Area is left out until
+the macro is drawn: the drawn core alone is 0.021 mm2, and the OTA's 21.6 pF Miller capacitor
+adds about 0.014 mm2 of cap_cmim before the mirror and the other blocks are counted, so a
+comparison with whole published macros would flatter us.
 
 ## Plots
 
