@@ -526,3 +526,35 @@ Collector strips beyond 20 um of a contacted tie
    15.5 ppm/C and 62.2 deg before. The spread moved because the extracted netlist lists its
    devices in another order (the two netlists were compared), so the fixed seed draws them
    differently.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+``make crossings JOBS=2`` ran the main, loop, psrr, equaliser, startup and enable benches
+through ``signoff sim signoff/reuvref_crossings.toml`` at six crossings that the three corners
+do not visit, each at -20, 27 and 110 C and both ranges, on the circuit of commit 1240a2f with
+its extracted core (before the latch-up ties): ss MOS with bcs passives at 1.08 V (ss_bcs), ff
+MOS with wcs passives at 1.32 V (ff_wcs), the slow corner at 1.32 V (slow_high), the fast
+corner at 1.08 V (fast_low), and tt at 1.08 and 1.32 V. It took 54 minutes. Every row was met;
+the worst points were:
+
+========================  ============  =========================================
+Row                       Worst         Where
+========================  ============  =========================================
+VREF error                -0.71 %       fast_low, range 1, 110 C
+core loop phase margin    63.2 deg      fast_low, range 1, -20 C
+equaliser phase margin    82.4 deg      fast_low, range 1, 110 C
+psrr, DC to 10 kHz        45.9 dB       fast_low, range 1, 110 C
+psrr at the supply ends   44.1 dB       ff_wcs at 1.08 V, range 1, 110 C
+cascode_gate, running     0.204 V       ss_bcs, range 1, -20 C
+startup settling          18.3 us       ss_bcs, range 1, 110 C
+startup peak              9.97 %        ss_bcs, range 0, 110 C
+start-up release current  0.031 uA      ff_wcs, range 0, 110 C
+enable settling           10.35 us      slow_high, range 1, -20 C
+enable and restart peak   3.90 %        tt_high, range 0, 110 C
+power-down VREF, current  2.63 mV, 0.78 uA   ff_wcs, 110 C
+========================  ============  =========================================
+
+The start-up peak at ss_bcs, range 0, 110 C is 9.97 % against the 10 % of its row, the
+thinnest margin found. ss MOS with low-resistance passives at 1.08 V is the case, so the
+start-up work reran that crossing (next section).
