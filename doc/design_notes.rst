@@ -552,7 +552,8 @@ startup peak              9.97 %        ss_bcs, range 0, 110 C
 start-up release current  0.031 uA      ff_wcs, range 0, 110 C
 enable settling           10.35 us      slow_high, range 1, -20 C
 enable and restart peak   3.90 %        tt_high, range 0, 110 C
-power-down VREF, current  2.63 mV, 0.78 uA   ff_wcs, 110 C
+power-down VREF           2.63 mV       ff_wcs, range 1, 110 C
+power-down current        0.78 uA       ff_wcs, range 0, 110 C
 ========================  ============  =========================================
 
 The start-up peak at ss_bcs, range 0, 110 C is 9.97 % against the 10 % of its row, the
