@@ -12,7 +12,7 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists gds plot plots typical model model-test coefficients crossings latchup test signoff pending unit check-core clean
+.PHONY: all netlists gds plot plots typical model model-test coefficients crossings curvature-fit latchup test signoff pending unit check-core clean
 
 all: typical
 
@@ -128,6 +128,17 @@ crossings: netlists gds
 	  grep -E '^row |exited|error' build/crossings/$$bench.log; \
 	done; \
 	exit $$status
+
+# Curvature of VREF: the drift bench's 14 temperatures at every corner and range, fitted to a
+# line plus a T ln T term. Outside CI, because it is a sweep. An unmet drift row does not stop
+# the fit, but every one of the six runs must have reached all 14 temperatures.
+curvature-fit: netlists gds
+	mkdir -p build/curvature
+	$(SIGNOFF) sim $(CONFIG) drift --corner tt,slow,fast -j $(JOBS) --out build/curvature/drift \
+	  > build/curvature/drift.log 2>&1 || true
+	grep -E '^(drift|row) ' build/curvature/drift.log || true
+	$(PYTHON) benches/curvature_fit.py build/curvature/drift --expect 6 --min-points 14 \
+	  | tee build/curvature/fit.txt
 
 test: unit model-test gds latchup signoff
 

@@ -558,4 +558,194 @@ power-down current        0.78 uA       ff_wcs, range 0, 110 C
 
 The start-up peak at ss_bcs, range 0, 110 C is 9.97 % against the 10 % of its row, the
 thinnest margin found. ss MOS with low-resistance passives at 1.08 V is the case, so the
-start-up work reran that crossing (next section).
+start-up work reran that crossing (Start-up margin, below).
+
+Curvature of VREF
+-----------------
+
+These are the first measurements for the curvature-correction trim, which is not built yet.
+``make curvature-fit`` runs the drift bench (14 temperatures from -20 to 110 C) on the
+extracted core at tt, slow and fast, both ranges, and fits each curve with
+benches/curvature_fit.py to
+
+   VREF = a + b (T - T0) + c [T ln(T/T0) - (T - T0)],  T0 = 300.15 K.
+
+The bracket and its slope are both zero at T0, so a is VREF at 27 C, b/a is the tilt there
+and c is the T ln T term. The bow is the peak-to-peak residual of the best straight line,
+and the fit residual is that of the three-term fit. The last column removes each run's own
+c term and keeps its tilt, which is the best that a perfect curvature correction could give
+with today's R1. The figures below are from ``make curvature-fit JOBS=2`` at commit 225cf38.
+The circuit files were those of that commit, and the fit script and make target were not
+yet committed. The signoff command inside the target is
+``signoff sim signoff/reuvref.toml drift --corner tt,slow,fast -j 2 --out build/curvature/drift``.
+
+======= ===== =========== ======= ========= ======== ===== ======== ======= ==========
+Corner  Range VREF, 27 C  Tilt    c         c/a      Bow   Residual Box     Box, no c
+======= ===== =========== ======= ========= ======== ===== ======== ======= ==========
+\               V           ppm/C   uV/K      ppm/K    mV    mV       ppm/C   ppm/C
+tt      0     0.49906     +4.05   -47.8     -95.7    0.348 0.060    4.93    4.84
+tt      1     0.79845     +3.58   -77.8     -97.4    0.564 0.091    5.35    4.33
+slow    0     0.50185     +20.44  -53.8     -107.2   0.382 0.051    15.54   21.02
+slow    1     0.80295     +20.31  -87.0     -108.4   0.615 0.076    15.30   20.84
+fast    0     0.49738     -4.18   -37.8     -76.0    0.287 0.064    8.67    3.66
+fast    1     0.79561     -5.97   -63.4     -79.7    0.475 0.095    10.36   5.33
+======= ===== =========== ======= ========= ======== ===== ======== ======= ==========
+
+The curvature is about -97 ppm/K of VREF at tt, -108 at slow and -78 at fast, the same on both
+ranges because range 0 is a tap of the same string. It leaves 0.29 to 0.61 mV of bow. The
+tilt, though, runs from -6 ppm/C at fast to +20 ppm/C at slow, and that spread sets the
+drift at the corners. No static code can correct it. Removing each corner's own curvature
+takes tt from 5.35 to 4.33 ppm/C and fast from 10.4 to 5.3 ppm/C, but makes slow worse
+(15.3 to 20.8 ppm/C), because at slow the bow hides part of the tilt.
+
+The fit residual is 0.05 to 0.10 mV peak to peak, about a sixth of the bow. Most of it is an
+upturn of 30 to 60 uV at 110 C, seen at every corner, which a T ln T term cannot follow.
+Fitted without the 110 C point, c is 5 to 11 % larger in magnitude (-83.7 uV/K at tt,
+range 1). We did not trace the upturn's cause.
+
+The correction by hand
+~~~~~~~~~~~~~~~~~~~~~~
+
+The counts give the operating point at 27 C (rppd unit 1.36 kOhm): I_B = VREF/(2 R3) =
+4.08 uA, the PTAT current VT ln 32/R1 = 1.48 uA, Q1 5.93 uA in nine units (0.658 uA a unit)
+and VEB1 = 0.664 V. Let Q3 be biased by a copy of I_B. Both currents carry the resistors'
+1/R, which cancels in their ratio, so
+
+   VEB1 - VEB3 = (k/q) [T ln(T/T0) - (T - T0)] + (k/q) (1 + ln rho) (T - T0) + VT0 ln rho,
+
+with rho the ratio of Q1's current density to Q3's at 27 C. With Q3 at e times Q1's density
+(rho = 1/e) the slope term vanishes and the constant is -VT0 = -25.9 mV. Every 1 % of error
+in that density ratio leaves a slope of about 1 ppm/C at 0.80 V.
+
+The route into node_a and node_b places R4b from Q3's emitter to node_b and R4a = R4b/4 to
+node_a. Q1 keeps four times the PTAT current and dVBE stays the same, so I_B gains
+(VEB1 - VEB3)/R4b and VREF gains g (VEB1 - VEB3) with g = 2 R3/R4b. To cancel c = -77.8 uV/K at tt, range 1, we need
+g = 77.8/86.17 = 0.903, which gives R4b = 217 kOhm (159.5 units), R4a = 54 kOhm and
+R2b/R4b = 1.18. The same R4 serves range 0, whose c is 0.61 of range 1's (the tap is 0.625
+of the string). The constant is g times -25.9 mV, that is -23.3 mV or -2.9 %, which each
+code's own R3 tap must take back. One unit at the top of the 72-unit string is 1.4 %, so
+the taps need sub-units.
+
+Q3's load moves this. R4a and R4b together draw 5 (VEB3 - VEB1)/R4b, about 0.6 uA of Q3's
+4.08 uA, and that current is itself nearly PTAT, so the density that zeroes the slope is no
+longer e. With Q3's current solved together with its load, two Q3 units on one mirror unit
+come to 2.55 times Q1's density at R4b = 167 kOhm and add +6.5 ppm/C, and three units add
++51 ppm/C. Q3's density, after its load, must therefore be set to within about 2 %.
+
+The route into the R3 string from its own copy holds a copy of node_a, which takes the
+current (VEB3 - VEB1)/R4' from Q3, and a mirror sinks the same current from string_top, so
+g = R3/R4' and R4' = R4b/2. Q3 gives up only (VEB3 - VEB1)/R4', about 0.25 uA. With two units
+the hand model gives 2.89 times Q1's density, R4' = 101.5 kOhm (75 units) and -6.1 ppm/C.
+
+Spread. We used the plan's sigmas (npn13G2 unit 2.61 mV, OTA 0.5 mV, mirror 0.30 %,
+resistors 0.09 %) and a 0.5 mV offset for the copy's amplifier, with small-signal gains
+solved at 27 C by a short script in the run folder (build/curvature/hand). The strength is
+the one that nulls c in the experiment below, g = 0.79 (R4b = 247.5 kOhm, R4' = 124 kOhm).
+The "1.72 % to" column scales the measured 3 sigma about the mean of the extracted core by
+the modelled change. The last column is from 40 mismatch samples of the schematic at tt,
+27 C, range 1 (3 sigma about each variant's mean), with every variant run on the same seeds
+as today's circuit (see the experiment below).
+
+================= ======== ========== ========== ==== ============ ======= ========= =======
+Route             Zb - 4Za OTA        Q1         Q2   Q3, copy     3 sigma 1.72 % to Samples
+================= ======== ========== ========== ==== ============ ======= ========= =======
+\                 kOhm     gain, %    gain, %    %    %            %       %         %
+today             43.4     4.51, 0.28 4.22, 0.46 0.13 none         1.91    1.72      2.15
+node_a and node_b 34.0     5.75, 0.36 4.98, 0.54 0.14 0.16         2.26    2.09      2.54
+string, node_a    43.4     4.81, 0.30 5.24, 0.57 0.14 0.19         2.27    2.11      2.50, 2.54
+string, own Q1    43.4     4.51, 0.28 4.22, 0.46 0.13 0.21         2.01    1.83      not built
+================= ======== ========== ========== ==== ============ ======= ========= =======
+
+At the hand strength (R4b = 167 kOhm) the loop's transimpedance falls to 30.9 kOhm, and the
+route into node_a and node_b reaches 2.41 % in the model. That agrees with the design
+review's 31.0 kOhm and 2.5 %. Injection into the string leaves the loop alone. But a copy of
+node_a still passes Q1's error to VREF a second time, at gain g, so it costs as much spread
+as the route into node_a and node_b. The samples agree: 2.50 % with an ideal copy and 2.54 %
+with the transistor copy, against 2.54 % into node_a and node_b and 2.15 % today. Only a
+copy with its own replica of Q1, whose error is independent of Q1's (nine units, 0.87 mV),
+would keep the added spread near a tenth of a percent. That route was not built.
+
+A correction fixed at tt that cancels c exactly and adds no slope would take tt, range 1 from
+5.35 to 4.46 ppm/C, range 0 from 4.93 to 5.08, fast from 10.4 to 4.9 and slow from 15.3 to
+20.9 ppm/C (the measured curves plus the correction term). Taking out the 0.56 mV bow alone
+gains less than 1 ppm/C at tt. What matters more is the slope that the correction adds
+through Q3's density. That slope can be chosen to cancel tt's +3.6 ppm/C, but it moves slow
+and fast by the same amount.
+
+Schematic experiment
+~~~~~~~~~~~~~~~~~~~~
+
+Both routes were built as a block added inside the top level, in decks that are kept in the
+working tree's build/curvature/experiment, not in spice/. Each variant has Q3 as two npn13G2
+units on one extra 48/6 um mirror unit, with rppd units for R4. The route into node_a and
+node_b uses R4b of 184 units and R4a of 46. The route into the string uses R4' units from Q3
+to a copy node. A two-stage copy amplifier holds that node at node_a, and two NMOS sink
+units take the current there while two more sink it from string_top. A diagnosis variant
+replaces the amplifier and its mirror with an ideal voltage copy and an ideal current
+mirror. It exists only in that folder, to separate the correction itself from the copy's
+error. make_experiment.py there writes every variant into signoff's own drift deck of a
+schematic run, which came from
+``signoff sim signoff/reuvref.toml drift --corner tt --schematic -j 2 --out build/curvature/experiment/base``
+and the same command with ``--corner slow,fast --at range=1`` and ``--out .../base_corners``.
+Each deck was then run by ``ngspice -b run.sp`` and fitted with benches/curvature_fit.py.
+The schematic core gave the extracted core's drift to four digits (5.3462 against
+5.3461 ppm/C at tt, range 1).
+
+Box drift, bow and tilt (ppm/C, mV, ppm/C). VREF is at 27 C, range 1.
+
+=========================== ====== =================== ============ =================== ==================
+Variant                     VREF   tt, range 1         tt, range 0  slow, range 1       fast, range 1
+=========================== ====== =================== ============ =================== ==================
+today                       0.7985 5.35, 0.564, +3.6   4.93, 0.348  15.30, 0.615, +20.3 10.36, 0.475, -6.0
+string, ideal copy, R4' 75  0.7720 1.60, 0.166, -2.0   1.65, 0.111  not run             not run
+string, ideal copy, R4' 91  0.7764 1.90, 0.095, -2.1   1.52, 0.066  13.92, 0.070, +13.8 9.12, 0.174, -10.8
+string, transistor copy, 91 0.7755 16.93, 0.128, -16.9 16.38, 0.076 not run             not run
+node_a and node_b, R4b 184  0.7788 7.58, 0.091, +7.4   8.15, 0.054  22.89, 0.129, +23.3 1.13, 0.126, -1.4
+=========================== ====== =================== ============ =================== ==================
+
+With R4' of 91 units or R4b of 184, both routes remove the curvature. At tt, range 1, c falls
+from -77.8 to between -13 and +1 uV/K and the bow from 0.56 to about 0.1 mV, which is the fit
+residual. The slope that each route adds decides the drift. Into node_a and node_b, two Q3 units add +3.8 ppm/C,
+which makes tt worse (7.6 ppm/C) and slow worse (22.9) but brings fast to 1.1 ppm/C. Into
+the string with an ideal copy, -5.7 ppm/C takes tt to 1.9 and slow to 13.9, while fast
+barely moves (9.1). The constant is -2.5 % into node_a and node_b and -2.8 % into the
+string. With the transistor copy, the copy's offset drift swamps the correction (16.9 ppm/C), as
+the second note below describes.
+
+The spread samples came from
+``signoff sim signoff/reuvref.toml mismatch --corner tt --at range=1 --schematic -j 2 --out build/curvature/spread/base``
+(today's circuit, -2.19 to +2.11 % in its own row), with make_experiment.py writing each
+variant into every sample's deck. The added devices come last in the netlist, so the
+existing devices draw the same values. Each sample's OTA offset matched today's with a
+correlation of 1.000. The variants' VREF spread is 2.50 % (ideal copy), 2.54 % (transistor
+copy) and 2.54 % (node_a and node_b), 3 sigma about their own means. The difference from
+today's VREF has a sigma of 1.6 to 1.8 mV and a correlation of +0.46 to +0.56 with today's
+error, which is the second pass of Q1's error.
+
+Not run: the spread at range 0, on the extracted core or at any other strength, start-up,
+supply rejection, loop margin, the extracted core with the correction in it, switches and
+codes, range 0 at slow and fast, and the transistor copy at slow and fast.
+
+Failures met in the experiment
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The copy amplifier could not reach its sink's gate
+   The first copy, a single-stage amplifier (4/4 um pair) on a 1/10 um sink, held the copy at
+   0.614 V against node_a's 0.655 V at tt, 27 C, and VREF fell to 0.735 V. The sink needed
+   only 0.39 V of gate, which is at the amplifier's tail (0.36 V). A 1/8 um pair, which drops
+   the tail to 0.28 V, and 0.3/20 um sink units, which need about 0.5 V, fixed it.
+
+The copy's offset drifts with temperature
+   With the load sized so that the output matched its diode at 27 C, the single stage's offset
+   was -1.08, -0.09 and +1.31 mV at -20, 27 and 110 C, and the drift came out at 18.6 ppm/C
+   (tt, range 1, R4' of 75 units). A second stage whose driver is a load unit, which is how
+   the core's OTA cancels its own systematic offset, still moved +0.23, -0.22 and -1.41 mV
+   (75 units) and gave 16.9 ppm/C (91 units). Its first stage has a gain of only about 40 at
+   these sizes, judged from how far its output moved against the offset. This is not fixed.
+   For 1 ppm/C the copy must hold its offset to about 0.1 mV over the range.
+
+The hand R4' over-corrected by a fifth
+   R4' of 75 units left c at +16.2 uV/K (tt, range 1, ideal copy). In that deck
+   VEB3 - VEB1 read 27.05, 27.62 and 26.97 mV at -20, 27 and 110 C, a T ln T coefficient of
+   about -95 uV/K against the -86 of the hand model, whose treatment of Q3's load is first
+   order. 91 units null c (+0.56 uV/K).
