@@ -105,9 +105,9 @@ Slew of mirror_gate below the plan's figure
    OTA, moves mirror_gate at start: the mirror's gate-source voltage slews at 0.70 V/us
    (startup deck, slow corner, -20 C, range 1, run by hand), and the startup and enable rows
    hold at every corner. A slew boost is left for a later revision. With the 21.6 pF of the
-   released circuit the slew is about 0.2 V/us, and the start-up's last microseconds at the
-   slow corner were later traced to cascode_gate rather than to this slew (design review,
-   line 47).
+   released circuit the slew is about 0.2 V/us. The start-up's last microseconds at the
+   slow corner were later traced to the bias kick and to kick's slow fall, not to this slew
+   nor to cascode_gate (see Start-up margin).
 
 Supply current over the row at 110 C
    supply bench, tt, range 1: 50.4, 54.2 and 60.8 uA at -20, 27 and 110 C against 60 uA. The
@@ -749,3 +749,66 @@ The hand R4' over-corrected by a fifth
    VEB3 - VEB1 read 27.05, 27.62 and 26.97 mV at -20, 27 and 110 C, a T ln T coefficient of
    about -95 uV/K against the -86 of the hand model, whose treatment of Q3's load is first
    order. 91 units null c (+0.56 uV/K).
+
+Start-up margin
+---------------
+
+The ramp start-up at the slow corner, -20 C, range 1 settled in 19.05 us against 20 us. The
+diagnosis runs were copies of the startup deck of a ``signoff sim`` run there (extracted
+core) that save the start-up nodes. Where a note names an ideal source or a forced edge, it
+sat in such a copy and never in the product. The figures after each fix are from such
+copies too, and the final ones from ``signoff sim`` of the startup and startup_skew benches
+at the slow corner, every temperature and range (16.85 us at worst, at -20 C, range 1).
+
+The last microseconds were not the equaliser
+   VREF was 0.742 V at 15 us with node_a 13 mV above node_b, so the core loop itself was
+   still off balance. mirror_gate was within its 10 mV band by 13.25 us, but 1 % of VREF
+   needs it within about 0.65 mV. cascode_gate held at its final 0.227 V from the start by
+   an ideal source gave 18.75 us, the kick-gated pull-down removed 18.95 us, and an
+   equaliser tail of two and four units 19.05 us, so cascode_gate only followed. The OTA's
+   first stage gave about 0.3 uA then, far below its slew current, so the slew of
+   mirror_gate did not set the margin either.
+
+The bias kick overshot the bias cell
+   The bias kick held bias_p down until kick fell (13.3 to 16.5 us), bias_n peaked at
+   0.345 V against 0.3285 V, and the core loop tracked the OTA's tail and sink through the
+   bias cell's slow recovery. bias_n forced to its final value after 13.6 us gave 17.4 us,
+   and the bias kick cut at 12.5 us 17.55 us. The bias kick is now released by a copy of the
+   bias current (bias_kick in reuvref_startup), which gave 17.45 us with the coupling below.
+   A copy of 0.3/2 um released too early when hot (18.05 us at 110 C) and 0.3/6 um too late
+   when cold (17.9 us), so the pass PMOS has its gate on bias_n and the copy is 0.3/10 um.
+
+Released on the bias alone, the skewed enable stuck
+   startup_skew bench, slow, -20 C, imbalance into node_b, enable edge: 36.9 % of nominal
+   with kick high, as before the tilt. The copy drew the kick store down while kick waited,
+   and the bias cell ran without the overdrive that had helped the kick there. With the gate
+   of the pass on bias_cascode it stuck at 37.0 %. A device on node_a in series with the
+   copy now holds the bias kick until Q1 nears its turn-on: 98.39 % in 11.2 us there.
+
+Kick took 3 to 5 us to fall
+   One sense unit carries about 0.2 uA at Q1's density, into the 0.6 pF of the coupling
+   capacitor, while the kick on mirror_gate and cascode_gate faded out and the core loop
+   tracked it. A forced discharge at 13.6 us gave 18.3 us. Two and four sense units gave
+   18.75 and 18.65 us but raised the release current 1.7 and 3 times (0.0246 against
+   0.0137 uA at the slow corner, 110 C, with two). kick is now fed from a store (the
+   coupling capacitor) through a 0.15/20 um PMOS, so the sense unit discharges only the
+   gates: 16.65 us in ``signoff sim``, before the device on node_a above, and 16.85 us with
+   it. A 0.15/60 um pass followed the ramp too slowly (27.85 us) and 0.3/2 um held kick up
+   against the sense unit (17.2 us).
+
+A stronger ramp kick alone
+   A 28/28 um coupling capacitor lifts kick to 0.86 of VDD against 0.78 and brought the core
+   up 1.5 us earlier, but alone it settled at 18.95 us, since kick then took 5 us to fall.
+   It stays with the store.
+
+Routes that failed
+   The bias kick returned into bias_n in place of VSS never let bias_p follow (25.4 us). The
+   bias kick gated by the sense unit's collector lagged the ramp (20.6 us). The cascode_gate
+   pull-down gated by bias_kick released it before the core ran (18.45 us).
+
+The committed model files led the transistors when hot
+   With the bias kick released on the bias current, the enable edge settles faster when cold
+   and later when hot (enable bench, tt, range 1: 8.8 us at -20 C and 9.75 us at 110 C,
+   against 9.15 and 8.9 us before). The committed files, fitted at -20 C, then settled
+   0.58 us before the transistors at tt, 110 C and 0.57 us at the fast corner, 110 C
+   (model_committed_settle). ``make coefficients`` now fits every corner at 110 C on range 1.

@@ -75,8 +75,8 @@ First review
        margin, and is about 0.2 V/us with the 21.6 pF of the released circuit. It is below
        the plan's 0.3 V/us (listed in signoff/pending). The cascoded circuit settles in
        19.05 us at the slow corner, -20 C, range 1 (startup bench, release run of commit
-       366b098), and the fifth review below (line 47) traces its last microseconds to cascode_gate,
-       not to this slew.
+       366b098). Line 47 of the fifth review below took its last microseconds away from this
+       slew, and the start-up work then traced them to the bias kick and kick's slow fall.
      - startup bench at the slow corner, -20 C, range 1, with the mirror_gate recovery time
        printed
    * - 7
@@ -478,5 +478,10 @@ so, and its row is in signoff/pending.
        0 V under the kick-gated pull-down until about 16.5 us and rises through the
        equaliser's dominant pole, and VREF follows it.
      - serious
-     - Release cascode_gate earlier and speed the equaliser after the release; aim 17 us.
+     - Diagnosis runs found cascode_gate only following: held at its final value from the
+       start it gave 18.75 us. The core loop was still off balance, because the bias kick
+       overshot the bias cell and kick took 3 to 5 us to fall. The bias kick is now released on
+       a copy of the bias current, and kick is fed from a store through a weak PMOS, so the
+       release discharges only the kick devices' gates: 16.85 us (design notes, Start-up
+       margin).
      - startup_settle and skew_settle rows

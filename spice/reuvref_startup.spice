@@ -2,25 +2,34 @@
 
 .subckt reuvref_startup VDD VSS en_p en_n node_a node_b bias_n mirror_gate bias_p pair_b cascode_gate starve
 
-* Kick precharge while EN is low, and supply coupling for a ramp with EN tied high. The
-* coupling is 20/20 um (about 0.6 pF) so that a ramp lifts kick to about 0.8 of VDD, near the
-* precharged level of an enable edge. At 10/10 um kick reached 0.58 V at ss, 1.08 V and -20 C,
-* the kick devices barely conducted and VREF settled at 27.6 us, against 18.7 us at 20/20 um
-* (range 1, bias kick of 0.15/20 um).
-xprecharge kick en_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcouple VDD kick cap_cmim w=20u l=20u
+* Kick store: precharge while EN is low, and supply coupling for a ramp with EN tied high.
+* The coupling is 28/28 um (about 1.2 pF) so that a ramp lifts the store to about 0.86 of
+* VDD, near the precharged level of an enable edge. At 10/10 um kick reached 0.58 V at ss,
+* 1.08 V and -20 C, the kick devices barely conducted and VREF settled at 27.6 us; 20/20 um
+* lifted it to 0.84 V and the core ran 1.5 us later than at 28/28 um.
+xprecharge kick_store en_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcouple VDD kick_store cap_cmim w=28u l=28u
 
-* Floor on kick. When the supply falls from the running state, kick sits near ground and the
-* coupling above pushes it to -0.58 V, where only the drain junctions stop it; it then came
-* back to 0.45 V on the supply's return instead of about 0.8 of VDD, the kick devices barely
-* conducted, and VREF settled 32 us after a dip to 0 V (slow, -20 C, range 1). With its gate
-* on VSS this device is off while kick is above ground and conducts once kick falls below it
-* by its threshold; with it that settle was 12.9 us.
-xfloor kick VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* kick itself, which gates every kick device, is fed from the store through a weak PMOS, so
+* the release discharges only kick's own gates and not the coupling capacitor. With one
+* node, the sense unit's 0.2 uA took 3 us to bring 0.6 pF down, and the kick on mirror_gate
+* and cascode_gate faded out over that time while the core loop tracked it; at 28/28 um it
+* took 5 us. The store then sits near the PMOS's threshold. 0.15/60 um followed the ramp too
+* slowly (VREF settled at 27.9 us, ss, -20 C, range 1).
+xkick_pass kick VSS kick_store VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* Restore pull-up. A 1/530 copy of the bias cell's PMOS (5 to 10 nA) recharges kick if the
-* core falls back after release; it flows through the release path for good, so it is small.
-xrestore kick bias_p VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Floor on the store. When the supply falls from the running state, the store sits low and
+* the coupling above pushes it to -0.58 V, where only the drain junctions stop it; it then
+* came back to 0.45 V on the supply's return instead of about 0.8 of VDD, the kick devices
+* barely conducted, and VREF settled 32 us after a dip to 0 V (slow, -20 C, range 1). With
+* its gate on VSS this device is off while the store is above ground and conducts once the
+* store falls below it by its threshold; with it that settle was 12.9 us.
+xfloor kick_store VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Restore pull-up. A 1/530 copy of the bias cell's PMOS (5 to 10 nA) recharges kick through
+* the store if the core falls back after release; it flows through the release path for good,
+* so it is small.
+xrestore kick_store bias_p VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Kick devices, each in series with one gated by EN so that a charged kick does nothing in
 * power-down. The OTA's sink starts the core through the driver diode below, so the kick on
@@ -33,9 +42,24 @@ xrestore kick bias_p VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p
 xkick_core_1 mirror_gate kick kick_core_1 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_core_2 kick_core_1 kick kick_core_2 VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkick_core_en kick_core_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_bias_1 bias_p kick kick_bias_1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_bias_2 kick_bias_1 kick kick_bias_2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_bias_1 bias_p bias_kick kick_bias_1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_bias_2 kick_bias_1 bias_kick kick_bias_2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkick_bias_en kick_bias_2 en_p VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Bias kick released on the bias cell's own current once the core has started. bias_kick
+* follows the kick store through a weak PMOS until a copy of the bias current (0.3/10 um,
+* 1/33 of a unit) outruns it; the PMOS's gate on bias_n weakens it as the cell comes up, so
+* the release is sharp. Held until kick fell, the bias kick drove bias_n 17 mV past its
+* final value at ss, 1.08 V, -20 C, and the core loop then tracked the OTA's tail and sink
+* through the bias cell's slow recovery, 13 mV off balance, for about 1.5 us. A stronger
+* copy (0.3/2 um) released too early when hot: the cell came up slowly from below, VREF
+* overshot 2.5 % and settled at 18.05 us (ss, 110 C, range 1). The device on node_a holds
+* the bias kick until Q1 nears its turn-on: released on the bias alone, the enable edge with
+* an imbalance into node_b (startup_skew) stuck at 37 % of nominal at ss, -20 C, with kick
+* high, and the copy drew the store down.
+xbias_pass bias_kick bias_n kick_store VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbias_core bias_kick node_a bias_core VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbias_done bias_core bias_n VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Copy of the mirror current, 3/6 um (1/16 of a unit, 0.25 uA when running), against a sink
 * of about half that from bias_n (0.5/4 um beside the 2/2 um bias unit). sense rises once
@@ -109,6 +133,7 @@ xtilt_1 node_b kick tilt_1 VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p
 xtilt_2 tilt_1 kick tilt VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtilt_sink tilt bias_n VSS VSS sg13_lv_nmos w=0.3u l=32u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-xwire_kick kick VSS cparasitic c=10f
+xwire_kick kick VSS cparasitic c=5f
+xwire_kick_store kick_store VSS cparasitic c=10f
 
 .ends reuvref_startup
