@@ -558,7 +558,11 @@ power-down current        0.78 uA       ff_wcs, range 0, 110 C
 
 The start-up peak at ss_bcs, range 0, 110 C is 9.97 % against the 10 % of its row, the
 thinnest margin found. ss MOS with low-resistance passives at 1.08 V is the case, so the
-start-up work reran that crossing (Start-up margin, below).
+startup bench was run again at every crossing on the new start-up cell of commit 30ac2a3
+(``signoff sim signoff/reuvref_crossings.toml startup --corner ss_bcs,ff_wcs,slow_high,fast_low,tt_low,tt_high -j 4``,
+Start-up margin, below). Every row was met: settling 17.4 us at worst (slow_high, range 1,
+110 C), peak 5.77 % (slow_high, range 0, 110 C; 5.03 % at ss_bcs), and the start-up cell's
+current after release 0.039 uA against 0.05 (ff_wcs, range 0, 110 C), up from 0.031 uA.
 
 Curvature of VREF
 -----------------
