@@ -816,3 +816,37 @@ The committed model files led the transistors when hot
    against 9.15 and 8.9 us before). The committed files, fitted at -20 C, then settled
    0.58 us before the transistors at tt, 110 C and 0.57 us at the fast corner, 110 C
    (model_committed_settle). ``make coefficients`` now fits every corner at 110 C on range 1.
+
+Input pins, a first cut that did not land
+-----------------------------------------
+
+EN and RANGE still drive the released minimum-size inverters. A first cut of defined input
+pins was built and simulated but not committed, because ngspice could not simulate the whole
+circuit with it at every corner. Its input stage (one subcircuit, meant for CURV0, CURV1 and
+BUFEN too) was a pull-down of six 0.15/80 um NMOS in series with their gates on the pin, a
+0.15/4 um keeper, a Schmitt trigger of 4 um devices and two 0.15/4 um inverters; EN then passed
+a glitch filter (1.2 pF of cap_cmim discharged by a 0.15/3 um sink while EN reads low, read by
+a second Schmitt trigger), and en_n came from a weak NOR of EN and the filter, so a rising EN
+passed straight through. Its benches (floating EN, thresholds, one input at VDD/2, pins held
+high at 1.08 V, low pulses on EN) gave, on the circuit of commit 30ac2a3 with the drawn core
+extracted, at every point that ran: EN left open 2.18 mV and 0.80 uA at worst (fast, 110 C),
+rising thresholds 57.2 to 60.3 % and falling 33.9 to 36.6 % of VDD, pins held high at
+99.98 % of VDD or more, 10 and 50 ns pulses ignored (VREF moved under 1e-4 %), and longer
+pulses restarting within the enable rows. With RANGE at VDD/2 the released circuit draws
+59.6 uA at tt, 27 C; with the first cut it drew 45.1 uA there and 48.8 uA at worst at tt
+(110 C).
+
+ngspice stops in the start-up cell's sense unit
+   In ``signoff sim signoff/reuvref.toml enable supply startup midrail glitch floating pins
+   thresholds dip startup_skew -j 8`` on commit 30ac2a3 with the first cut in place, 13 runs
+   stopped with "Timestep too small" in the sense unit's npn13G2 (5 of 18 enable runs, one
+   supply run, 3 of 9 threshold runs, 3 midrail runs, one glitch run), so enable_settle and
+   supply_corners, which the released circuit meets, could not be judged. The same commit with
+   the released control block ran every enable and supply point. One stop (midrail, tt,
+   110 C, RANGE held high, 5.34 us into the ramp) came with the sense unit off: base 2 mV,
+   collector following kick at 0.2 V, emitter floating. Tried on copies of the 12 stopped
+   decks: gmin=1e-10 (5 still stopped), itl4=100 (11), the sense unit with self-heating (7),
+   5 fF on its collector and emitter (5), its emitter on VSS with the bias_n device moved to
+   the collector side (3, the midrail stop at the same instant), that with 5 fF (6), and the
+   Schmitt triggers without their feedback devices (4). The stops move with any change of
+   the time steps, so no cure was found, and the first cut waits for one (signoff/pending).
