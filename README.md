@@ -61,7 +61,7 @@ the table of every row to spec/table.md beside it.
 | VREF error over -20 to 110 C, all corners | -3 to 3 % | -0.67 % (fast, range 1, 110 C) | -0.67 to 0.43 % | extracted | met |
 | drift, box method, each range | at most 50 ppm/C | 15.5 ppm/C (slow, range 0) | 4.9 to 15.5 ppm/C | extracted | met |
 | drift at the typical corner (stretch) | at most 25 ppm/C | 5.35 ppm/C (tt, range 1) | 4.93 to 5.35 ppm/C | extracted | met |
-| 3-sigma spread, 40 mismatch samples, 27 C | at most 3 % | 1.43 % (tt, range 0) | -2.00 to 1.43 % | extracted | met |
+| 3-sigma spread, 40 mismatch samples, 27 C (mean minus and plus 3 sigma) | -3 to 3 % | -2.00 % (tt, range 0) | -2.00 to 1.43 %; 3 sigma about the mean 1.72 % | extracted | met |
 | supply rejection, DC to 10 kHz | at least 40 dB | 47.2 dB at 10 kHz (slow, range 1, 110 C) | 47.2 to 64.4 dB | extracted | met |
 | own row: supply rejection at 1.08 and 1.32 V, every corner | at least 40 dB | 45.9 dB (fast, 1.08 V, range 1, 110 C) | 45.9 to 64.4 dB | extracted | met |
 | phase margin of the core loop | at least 55 deg | 62.2 deg (fast, range 0, -20 C) | 62.2 to 86.6 deg | extracted | met |
@@ -82,6 +82,7 @@ the table of every row to spec/table.md beside it.
 | own row: dip, settling after the supply returns | at most 20 us | 13.15 us (slow, 0 V, range 1, -20 C) | 0.45 to 13.15 us | extracted | met |
 | own row: dip, peak VREF above final | at most 10 % | 8.91 % (fast, 0 V, range 0, 27 C) | 0 to 8.91 % | extracted | met |
 | supply current, typical corner | at most 60 uA | 47.2 uA (tt, range 0, 110 C) | 41.0 to 47.2 uA | extracted | met |
+| own row: supply current, every corner (not in the release run; `signoff sim` of the supply bench on commit 4222f66) | at most 70 uA | 52.79 uA (fast, range 0, 110 C) | 37.02 to 52.79 uA | extracted | met |
 | own rows: start-up with a 3-sigma imbalance (final, settle, release) | 97 to 103 %, 20 us, 0.05 uA | 97.23 %, 19.35 us, 0.008 uA | | extracted | met |
 | model against transistors, at the corner's supply and the far supply end | at most 3 mV | 0.48 mV (fast, range 1, -20 C) | 0.03 to 0.48 mV | model and extracted | met |
 | own row: the model's VREF error | -3 to 3 % | -0.68 % (fast, range 0, 110 C) | -0.68 to 0.43 % | model | met |
