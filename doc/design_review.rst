@@ -396,9 +396,11 @@ so, and its row is in signoff/pending.
        draws 16.4 uA in the control block, RANGE at 0.50 to 0.60 V takes the circuit to 53.5
        to 59.6 uA (tt, 27 C), and a floating EN leaves the power-down switches half on.
      - serious
-     - A weak pull-down, a Schmitt trigger and long channels at every input, and a glitch
-       filter on EN.
-     - own rows: EN floating, supply current with an input at VDD/2, thresholds printed
+     - Not landed. A first cut (a weak pull-down, a Schmitt trigger and long channels at each
+       input, and a glitch filter on EN) met its rows where it ran, but ngspice stopped in the
+       start-up cell's sense unit at 13 points (design notes, Input pins, a first cut that did
+       not land).
+     - reuvref_input_pins in signoff/pending
    * - 36
      - The datasheet gave the supply current at tt only; fast, 1.32 V, 110 C draws 52.8 uA.
      - minor
