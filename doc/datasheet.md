@@ -66,6 +66,7 @@ range 1.
 | lowest supply rejection from DC to 10 kHz | | 47.2 | 59.4, 55.8 | | dB | extracted |
 | lowest supply rejection from DC to 10 kHz | VDD 1.08 and 1.32 V | 45.9 | | | dB | extracted |
 | supply current, running | tt, -20 to 110 C | 41.0 | 43.2 | 47.2 | uA | extracted |
+| supply current, running | every corner, -20 to 110 C (supply bench, `signoff sim` on commit 4222f66) | 37.0 | | 52.8 | uA | extracted |
 | supply current, EN low | | 0.03 | 0.04 | 0.78 | uA | extracted |
 | VREF with EN low | | 0.01 | 0.08, 0.13 | 2.19 | mV | extracted |
 | settling to 1 % from the start of a 10 us supply ramp, EN tied to VDD | | 12.4 | 15.6, 15.9 | 19.1 | us | extracted |
