@@ -44,55 +44,66 @@ counts into build/gds/reuvref_core.gds.
 
 ## Results
 
-Figures of `signoff run --release` on both configurations at commit 366b098, on 2026-12-25.
-Every row of signoff/reuvref.toml was met (32 of 32) and it caught its four planted faults,
-and signoff/reuvref_core.toml passed DRC, LVS, extraction, its drift rows and its layout
-fault. Both ended SIGNOFF PASS. The source column says what the row simulated: the whole circuit with the drawn
-core's extracted netlist inside the schematics of the other blocks (extracted), the
-SystemVerilog model with its bench's coefficients (model), or the drawn core's own checks.
-Corners: tt (1.2 V), slow (ss, 1.08 V, wcs passives and HBT) and fast (ff, 1.32 V, bcs);
-rows over temperature at -20, 27 and 110 C at each corner, both ranges. A run writes its
-report to build/signoff/reuvref/report.json and build/signoff/reuvref_core/report.json, and
-the table of every row to spec/table.md beside it.
+Figures of the .ci/run of commit cd662e5 on a clean clone with an empty HOME, on 2026-12-25
+(`make test`, 22.4 minutes). Every row of signoff/reuvref.toml was met (36 of 36) and it
+caught its four planted faults, and signoff/reuvref_core.toml passed DRC, LVS, extraction,
+its drift rows and its layout fault. Both ended SIGNOFF PASS. The clone sat where no
+../shared/lock lies beside it, so signoff's lock check was not applicable there; `signoff
+lock` in the checkout found both locked files unchanged. The source column says what the
+row simulated: the whole circuit with the drawn core's extracted netlist inside the
+schematics of the other blocks (extracted), the SystemVerilog model with its bench's
+coefficients (model), or the drawn core's own checks. Corners: tt (1.2 V), slow (ss, 1.08 V,
+wcs passives and HBT) and fast (ff, 1.32 V, bcs); rows over temperature at -20, 27 and 110 C
+at each corner, both ranges. A run writes its report to build/signoff/reuvref/report.json and
+build/signoff/reuvref_core/report.json, and the table of every row to spec/table.md beside
+it.
 
 | Row | Limit | Worst (where) | Range of values | Source | Status |
 |---|---|---|---|---|---|
 | VREF error, typical corner | -1 to 1 % | -0.19 % (tt, range 1) | -0.19 to -0.18 % | extracted | met |
 | VREF error over -20 to 110 C, all corners | -3 to 3 % | -0.67 % (fast, range 1, 110 C) | -0.67 to 0.43 % | extracted | met |
 | drift, box method, each range | at most 50 ppm/C | 15.5 ppm/C (slow, range 0) | 4.9 to 15.5 ppm/C | extracted | met |
-| drift at the typical corner (stretch) | at most 25 ppm/C | 5.35 ppm/C (tt, range 1) | 4.93 to 5.35 ppm/C | extracted | met |
-| 3-sigma spread, 40 mismatch samples, 27 C (mean minus and plus 3 sigma) | -3 to 3 % | -2.00 % (tt, range 0) | -2.00 to 1.43 %; 3 sigma about the mean 1.72 % | extracted | met |
-| supply rejection, DC to 10 kHz | at least 40 dB | 47.2 dB at 10 kHz (slow, range 1, 110 C) | 47.2 to 64.4 dB | extracted | met |
-| own row: supply rejection at 1.08 and 1.32 V, every corner | at least 40 dB | 45.9 dB (fast, 1.08 V, range 1, 110 C) | 45.9 to 64.4 dB | extracted | met |
-| phase margin of the core loop | at least 55 deg | 62.2 deg (fast, range 0, -20 C) | 62.2 to 86.6 deg | extracted | met |
+| drift at the typical corner (stretch) | at most 25 ppm/C | 5.35 ppm/C (tt, range 1) | 4.94 to 5.35 ppm/C | extracted | met |
+| 3-sigma spread, 40 mismatch samples, 27 C (mean minus and plus 3 sigma) | -3 to 3 % | -2.04 % (tt, range 0) | -2.04 to 1.73 %; 3 sigma about the mean 1.89 % (range 0) and 1.83 % (range 1) | extracted | met |
+| supply rejection, DC to 10 kHz | at least 40 dB | 47.4 dB at 10 kHz (slow, range 1, 110 C) | 47.4 to 64.1 dB | extracted | met |
+| own row: supply rejection at 1.08 and 1.32 V, every corner | at least 40 dB | 46.1 dB (fast, 1.08 V, range 1, 110 C) | 46.1 to 64.1 dB | extracted | met |
+| phase margin of the core loop | at least 55 deg | 63.6 deg (fast, range 0, -20 C) | 63.6 to 86.4 deg | extracted | met |
 | own row: phase margin of the equaliser loop | at least 55 deg | 82.1 deg (fast, range 1, 110 C) | 82.1 to 93.1 deg | extracted | met |
 | own row: cascode_gate in the running state | at least 0.15 V | 0.227 V (slow, range 1, -20 C) | 0.227 to 0.366 V | extracted | met |
-| settling after a 10 us supply ramp | at most 20 us | 19.05 us (slow, range 1, -20 C) | 12.35 to 19.05 us | extracted | met |
+| settling after a 10 us supply ramp | at most 20 us | 16.85 us (slow, range 1, -20 C) | 11.45 to 16.85 us | extracted | met |
 | final VREF after the ramp | 97 to 103 % | 99.33 % (fast, range 1, 110 C) | 99.33 to 100.43 % | extracted | met |
-| OTA bias current 20 us into the ramp | at least 0.2 uA | 1.83 uA (slow, range 1, -20 C) | 1.83 to 3.69 uA | extracted | met |
-| start-up cell current after release | at most 0.05 uA | 0.028 uA (fast, range 0, 110 C) | 0.004 to 0.028 uA | extracted | met |
-| own row: peak VREF above final after the ramp | at most 10 % | 5.81 % (fast, range 0, 27 C) | 0 to 5.81 % | extracted | met |
-| settling after the enable edge | at most 20 us | 11.6 us (slow, range 1, -20 C) | 7.05 to 11.6 us | extracted | met |
+| OTA bias current 20 us into the ramp | at least 0.2 uA | 1.83 uA (slow, range 1, -20 C) | 1.83 to 3.68 uA | extracted | met |
+| start-up cell current after release | at most 0.05 uA | 0.034 uA (fast, range 0, 110 C) | 0.005 to 0.034 uA | extracted | met |
+| own row: peak VREF above final after the ramp | at most 10 % | 4.20 % (fast, range 0, 110 C) | 0 to 4.20 % | extracted | met |
+| settling after the enable edge | at most 20 us | 11.2 us (slow, range 1, 110 C) | 7.25 to 11.2 us | extracted | met |
 | final VREF after the enable edge | 97 to 103 % | 99.33 % (fast, range 1, 110 C) | 99.33 to 100.43 % | extracted | met |
-| own row: peak VREF above final after the enable edge | at most 10 % | 8.05 % (fast, range 0, 110 C) | 0 to 8.05 % | extracted | met |
+| own row: peak VREF above final after the enable edge | at most 10 % | 8.06 % (fast, range 0, 110 C) | 0 to 8.06 % | extracted | met |
 | own row: VREF in power-down after EN falls | at most 5 mV | 2.19 mV (fast, range 1, 110 C) | 0.01 to 2.19 mV | extracted | met |
-| own row: supply current in power-down | at most 1 uA | 0.78 uA (fast, range 0, 110 C) | 0.03 to 0.78 uA | extracted | met |
-| own rows: restart after power-down (settle, final, peak) | 20 us, 97 to 103 %, 10 % | 11.35 us, 99.33 %, 8.05 % | | extracted | met |
+| own row: supply current in power-down | at most 1 uA | 0.73 uA (fast, range 0, 110 C) | 0.03 to 0.73 uA | extracted | met |
+| own rows: restart after power-down (settle, final, peak) | 20 us, 97 to 103 %, 10 % | 11.2 us, 99.33 %, 8.06 % | | extracted | met |
 | own rows: dip to 0.75 V and to 0 V, final VREF | 97 to 103 % | 99.33 % (fast, 0.75 V, range 1, 110 C) | 99.33 to 100.43 % | extracted | met |
-| own row: dip, settling after the supply returns | at most 20 us | 13.15 us (slow, 0 V, range 1, -20 C) | 0.45 to 13.15 us | extracted | met |
-| own row: dip, peak VREF above final | at most 10 % | 8.91 % (fast, 0 V, range 0, 27 C) | 0 to 8.91 % | extracted | met |
+| own row: dip, settling after the supply returns | at most 20 us | 11.1 us (slow, 0 V, range 1, 110 C) | 0.45 to 11.1 us | extracted | met |
+| own row: dip, peak VREF above final | at most 10 % | 5.93 % (fast, 0 V, range 0, -20 C) | 0 to 5.93 % | extracted | met |
 | supply current, typical corner | at most 60 uA | 47.2 uA (tt, range 0, 110 C) | 41.0 to 47.2 uA | extracted | met |
-| own row: supply current, every corner (not in the release run; `signoff sim` of the supply bench on commit 4222f66) | at most 70 uA | 52.79 uA (fast, range 0, 110 C) | 37.02 to 52.79 uA | extracted | met |
-| own rows: start-up with a 3-sigma imbalance (final, settle, release) | 97 to 103 %, 20 us, 0.05 uA | 97.23 %, 19.35 us, 0.008 uA | | extracted | met |
+| own row: supply current, every corner | at most 70 uA | 52.8 uA (fast, range 0, 110 C) | 37.0 to 52.8 uA | extracted | met |
+| own rows: start-up with a 3-sigma imbalance (final, settle, release) | 97 to 103 %, 20 us, 0.05 uA | 97.23 %, 16.95 us, 0.008 uA | | extracted | met |
 | model against transistors, at the corner's supply and the far supply end | at most 3 mV | 0.48 mV (fast, range 1, -20 C) | 0.03 to 0.48 mV | model and extracted | met |
+| own row: the committed coefficient files against transistors | at most 3 mV | 0.45 mV (fast, range 1, -20 C) | 0.04 to 0.45 mV | model and extracted | met |
+| own rows: the model's 1 % settling after the transistors' (its own fit, the committed file) | 0 to 1 us, at least 0 | 0.005 us (tt, range 1, -20 C), 0.021 us (fast, range 1, 110 C) | 0.005 to 0.067 us, 0.021 to 1.36 us | model and extracted | met |
 | own row: the model's VREF error | -3 to 3 % | -0.68 % (fast, range 0, 110 C) | -0.68 to 0.43 % | model | met |
 | own row: the model's drift, box method | at most 50 ppm/C | 15.5 ppm/C (slow, range 1) | 7.0 to 15.5 ppm/C | model | met |
-| output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 254 uVrms (slow, range 1, 110 C) | 110 to 254 uVrms | extracted | missed, printed |
+| output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 252 uVrms (slow, range 1, 110 C) | 112 to 252 uVrms | extracted | missed, printed |
 | DRC and LVS of the drawn core | no violation, match | no violation, match | | drawn core | met |
+| LU.b as the specification states it (layout/latchup.py, `make latchup`) | at most 20 um | 11.00 um | | drawn core | met |
 
-Thin margins: startup_settle (19.05 us) and skew_settle (19.35 us) against 20 us at the slow
-corner, -20 C, on the ramp start-up; the dip and enable peaks (8.9 and 8.1 %) against 10 % at
-the fast corner.
+Thin margins: the enable and restart peaks (8.06 %) against 10 % at the fast corner, 110 C,
+range 0; the start-up cell's current after release (0.034 uA) against 0.05 uA at the same
+point; the model's own settling lag (0.005 us) above zero at tt, -20 C. The 3-sigma spread
+moved from -2.00 to 1.43 % in the release run to -2.04 to 1.73 % here, with the latch-up
+ties and the new start-up cell. Neither changes the core's DC circuit, but the ties reorder
+the extracted core's devices (the two netlists were compared) and the start-up cell gains
+devices of its own, so the fixed seed need not draw the same 40 samples, and 40 samples fix
+sigma to about 11 %.
 
 ## Release
 
@@ -103,25 +114,27 @@ the fast corner.
 | signoff/reuvref.toml | SIGNOFF PASS: lock, spec (32 of 32 rows) and faults (4 of 4) passed | 39 minutes (spec 1852 s, faults 474 s) |
 | signoff/reuvref_core.toml | SIGNOFF PASS: lock, drc, lvs, pex, spec (2 of 2) and faults (1 of 1) passed | 3.4 minutes |
 
-signoff/pending still holds three rows of the project's own, which the release bars do not
-read, and none of them is a row of the specification:
+signoff/pending holds six rows of the project's own, which the release bars do not read; none
+of them is a row of the specification:
 
 | Key | Why it stands |
 |---|---|
-| kit_rule_scripts | the specification asks for an own script measuring two of the kit's rules (LU.b and the wide-metal spacing); signoff's DRC runs the kit's decks, which hold both rules, and the project writes no check that signoff makes |
-| mirror_gate_slew | the plan's 0.3 V/us slew of mirror_gate is not reached (about 0.2 V/us); every start-up, enable, restart and dip row holds at every corner without it |
+| kit_rule_scripts | tool: signoff's DRC runs the kit's LU.b, which counts any p+ as a substrate tie, contacted or not, and passed a drawing with collector strips 49.9 um from a contacted tie; layout/latchup.py stands in (`make latchup`, in `make test`). The wide-metal spacing rules stay with signoff's DRC, whose deck runs them as the specification states them |
+| mirror_gate_slew | the plan's 0.3 V/us slew of mirror_gate is not reached (about 0.2 V/us); it does not set the start-up time, and every start-up, enable, restart and dip row holds at every corner without it |
 | noise_stretch | the stretch row on output noise (60 uVrms) is missed at 110 to 254 uVrms; it is printed and gates nothing |
+| reuvref_curvature | the curvature-correction trim is not built; its first measurements are in the design notes (Curvature of VREF) |
+| reuvref_buffer | the buffered output is not built |
+| reuvref_input_pins | defined input pins are not built: a first cut met its rows where it ran, but ngspice stopped in the start-up cell's sense unit at 13 points, so EN and RANGE still drive minimum-size inverters |
 
-The commits after 366b098 change the model bench's fit run (the enable edge, supply step and
-slow fall now share one transient, and the step waits 30 us after the edge), the coefficient
-files it writes, the start-up transient of the operating-point benches (design notes, .ci/run
-took 33.5 minutes) and the documents. The .ci/run of commit 2112ded on a clean clone with an
-empty HOME passed in 22.8 minutes: SIGNOFF PASS for both configurations, 32 of 32 rows (the
-same worst figures as above to the digits shown, the model's agreement at 0.48 mV), 4 of 4
-faults, and DRC, LVS and extraction of the drawn core. The commits after it change this
-README, the design notes, and the model bench's source, where one helper now writes the lines
-that two decks shared (its decks differ by blank lines only, and at tt, 27 C, range 1 it gave
-the same agreement, 0.2075 mV, in `signoff sim`).
+Since the release, the lock's spread row has its lower limit (-3 %), the drawn core has
+contacted ptap lines through its bipolar array and an own check of LU.b, the start-up cell
+releases its bias kick on a copy of the bias current and feeds kick from a store (the ramp
+start-up at the slow corner, -20 C, range 1 fell from 19.05 to 16.85 us), the model's
+start-up is fitted at the 50 % crossing and the 1 % settling with own rows on the committed
+files, the supply current has a row at every corner, and `make crossings` and `make
+curvature-fit` record sweeps outside CI (design notes). The figures under Results are those
+of that CI run; the release verdicts above belong to commit 366b098, and no `signoff run
+--release` has been made since.
 
 reuvref has no clocked logic: EN and RANGE are decoded by the transistor inverters of
 reuvref_control. So there is no OpenROAD flow, no logic bench and no logic fault.
@@ -199,10 +212,10 @@ area in PWell within 20 um of a ptap with contacts and Metal1) and `make latchup
 
 | Figure | Value |
 |---|---|
-| area (reuvref_core.area_um2) | 20542 um2 (172.9 by 118.8 um) |
-| wiring capacitance (reuvref_core.wiring_fF) | 730 fF |
+| area (reuvref_core.area_um2) | 20623 um2 (173.6 by 118.8 um) |
+| wiring capacitance (reuvref_core.wiring_fF) | 732 fF |
 | DRC | no violation |
-| LVS | 496 devices and 8 ports match |
+| LVS | circuits match uniquely (netgen) |
 | extracted instances (the netlist of that run) | 121 npn13G2 (9 Q1, 72 Q2, 40 dummies), 408 rppd (353 units, 55 dummies), 4 NMOS, 2 cap_cmim, one instance a unit and no m= |
 
 The extraction gives no ``selft`` parameter, so the extracted npn13G2 units carry the kit's

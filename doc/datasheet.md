@@ -52,7 +52,10 @@ corners, the three temperatures and both ranges, and typ is tt, 27 C.
 
 The figures are those of `signoff run --release` on signoff/reuvref.toml at commit 366b098
 (2026-12-25), in which all 32 rows were met. Where typ has two values they are range 0 and
-range 1.
+range 1. Since that release the start-up cell and the core's substrate ties have changed;
+README.md, under Results, gives every row of the .ci/run of commit cd662e5 on the present
+circuit (for example the ramp settling at worst 16.85 us in place of 19.1 us, and the spread
+-2.04 to 1.73 %, 3 sigma about the mean 1.89 %). This table is refreshed at the next release.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -87,8 +90,9 @@ range 1.
 ## Area
 
 The drawn core (81 npn13G2 units in a ring of 40 dummies, 408 rppd units with their dummies,
-the input pair quad and two 40/40 um cap_cmim on node_a) is 172.9 by 118.8 um, 20542 um2,
-with 730 fF of wiring, in the run of signoff/reuvref_core.toml named in README.md. The other
+the input pair quad and two 40/40 um cap_cmim on node_a) is 173.6 by 118.8 um, 20623 um2,
+with 732 fF of wiring, in the run of signoff/reuvref_core.toml in the .ci/run of commit
+cd662e5 (the core with its contacted ptap tie lines through the bipolar array). The other
 blocks are not drawn yet. Their largest parts are the seven 48/6 um mirror units and the OTA's
 21.6 pF Miller capacitor, so the macro will be larger than the core.
 
