@@ -817,36 +817,70 @@ The committed model files led the transistors when hot
    0.58 us before the transistors at tt, 110 C and 0.57 us at the fast corner, 110 C
    (model_committed_settle). ``make coefficients`` now fits every corner at 110 C on range 1.
 
-Input pins, a first cut that did not land
------------------------------------------
+Input pins
+----------
 
-EN and RANGE still drive the released minimum-size inverters. A first cut of defined input
-pins was built and simulated but not committed, because ngspice could not simulate the whole
-circuit with it at every corner. Its input stage (one subcircuit, meant for CURV0, CURV1 and
-BUFEN too) was a pull-down of six 0.15/80 um NMOS in series with their gates on the pin, a
-0.15/4 um keeper, a Schmitt trigger of 4 um devices and two 0.15/4 um inverters; EN then passed
-a glitch filter (1.2 pF of cap_cmim discharged by a 0.15/3 um sink while EN reads low, read by
-a second Schmitt trigger), and en_n came from a weak NOR of EN and the filter, so a rising EN
-passed straight through. Its benches (floating EN, thresholds, one input at VDD/2, pins held
-high at 1.08 V, low pulses on EN) gave, on the circuit of commit 30ac2a3 with the drawn core
-extracted, at every point that ran: EN left open 2.18 mV and 0.80 uA at worst (fast, 110 C),
-rising thresholds 57.2 to 60.3 % and falling 33.9 to 36.6 % of VDD, pins held high at
-99.98 % of VDD or more, 10 and 50 ns pulses ignored (VREF moved under 1e-4 %), and longer
-pulses restarting within the enable rows. With RANGE at VDD/2 the released circuit draws
-59.6 uA at tt, 27 C; with the first cut it drew 45.1 uA there and 48.8 uA at worst at tt
-(110 C).
+EN and RANGE each pass one input stage (reuvref_input in spice/reuvref_control.spice, meant
+for CURV0, CURV1 and BUFEN too): a pull-down of one 0.15/480 um NMOS with its gate on the
+pin, a 0.15/12 um keeper that holds a pin reading low, a Schmitt trigger of 4 um devices and
+two 0.15/4 um inverters. EN then passes a glitch filter: 1.2 pF of cap_cmim that a 0.15/3 um
+sink discharges while EN reads low, read by a second Schmitt trigger, and en_n comes from a
+weak NOR of EN and the filter, so a rising EN passes straight through and a falling EN waits
+about 0.2 us. Its first cut was built at commit 1240a2f and held back by the simulator stops
+below. The figures here are from ``signoff sim signoff/reuvref.toml thresholds floating
+midrail glitch pins enable --corner tt,slow,fast -j 8`` on the working tree of this change
+(schematic of every block, so not the extracted core), and from the .ci/run named in README
+once it has run:
 
-ngspice stops in the start-up cell's sense unit
-   In ``signoff sim signoff/reuvref.toml enable supply startup midrail glitch floating pins
-   thresholds dip startup_skew -j 8`` on commit 30ac2a3 with the first cut in place, 13 runs
-   stopped with "Timestep too small" in the sense unit's npn13G2 (5 of 18 enable runs, one
-   supply run, 3 of 9 threshold runs, 3 midrail runs, one glitch run), so enable_settle and
-   supply_corners, which the released circuit meets, could not be judged. The same commit with
-   the released control block ran every enable and supply point. One stop (midrail, tt,
-   110 C, RANGE held high, 5.34 us into the ramp) came with the sense unit off: base 2 mV,
-   collector following kick at 0.2 V, emitter floating. Tried on copies of the 12 stopped
-   decks: gmin=1e-10 (5 still stopped), itl4=100 (11), the sense unit with self-heating (7),
-   5 fF on its collector and emitter (5), its emitter on VSS with the bias_n device moved to
-   the collector side (3, the midrail stop at the same instant), that with 5 fF (6), and the
-   Schmitt triggers without their feedback devices (4). The stops move with any change of
-   the time steps, so no cure was found, and the first cut waits for one (signoff/pending).
+- EN left open: VREF at most 2.19 mV and 0.817 uA at worst (fast, 110 C), inside the
+  power-down rows.
+- Thresholds on a 24 mV/us ramp through 1 kOhm: rising 57.2 to 60.1 % of VDD, falling 33.8
+  to 36.2 % for EN and 34.3 to 36.5 % for RANGE, with 0.25 to 0.33 V of hysteresis.
+- Pull-down current with the pin held at 1.08 V: 33 nA (slow, 110 C) to 97 nA (fast,
+  110 C). The keeper takes 1.2 to 4.3 uA from the driver until the pin reads high.
+- One input at VDD/2: 48.9 uA at worst at tt (RANGE from low, 110 C), 55.5 uA at worst at
+  every corner (fast, 110 C). The released circuit drew 59.6 uA at tt, 27 C with RANGE at
+  0.50 V.
+- Pins held high through 1 kOhm at 1.08 V read 99.98 % of VDD or more.
+- Low pulses on EN of 10 and 50 ns move VREF by under 1e-4 %; pulses of 200 ns to 5 us power
+  the reference down and restart it in 6.3 to 10.7 us with a peak of 8.06 % at worst (fast,
+  range 0, 5 us).
+
+ngspice stopped in the start-up cell's sense unit
+   With the first cut on commit 30ac2a3, 13 runs of the transient benches stopped with
+   "Timestep too small" in the sense unit's npn13G2, and no integration setting cured them
+   (gmin, itl4, self-heating, small capacitors, the emitter on VSS, Schmitt triggers without
+   feedback). A stop of the enable bench at tt, -20 C, range 0 (the copy of its deck cut at
+   92 us, with every node saved) came 0.21 us after EN fell, while the glitch filter's
+   Schmitt trigger began to flip; nothing in the core had moved yet. The sense unit sat in
+   deep saturation, as it does whenever the reference runs: base on node_a at 0.718 V,
+   collector at 6 mV, emitter at 0.2 mV, because the release chain sinks only the few
+   nanoamperes of the restore pull-up while the unit could carry Q1's 0.66 uA. Its
+   convergence test compares each internal current with its linear prediction to within
+   reltol and 1 pA, which a deeply saturated unit can fail on any fast step elsewhere. An ideal
+   0.3 V source in series with its collector, a diagnosis only, let all five stopped decks
+   on which it was tried run to their end (one enable deck and four threshold decks).
+   Three changes took the stops away without touching the start-up cell:
+
+   - The pull-down became one 0.15/480 um device in place of six 0.15/80 um in series. The
+     five inner nodes floated on subthreshold leakage while the pin was low; with one
+     device, and the enable bench back on its released settings (gmin=1e-11 had been
+     added for the first cut), 3 runs stopped.
+   - The filter's Schmitt trigger has weak feedback devices (0.15/4 and 0.15/2 um, from
+     0.3/2 and 0.6/0.5 um); the two enable stops at EN falling went with it.
+   - The thresholds bench drives reuvref_control alone, one pin at a time. On the whole
+     circuit the reference started and stopped at each EN crossing, and one to three of the
+     nine points stopped there whichever way the ramps ran.
+
+   The saturated sense unit stays as it is; it is the weak point of the start-up cell for
+   simulation, and a release sensor that does not saturate (one that carries its own current
+   into a mirror, for example) would cost its current in startup_release unless it is
+   switched off after release, which the restore path needs it not to be. The benches'
+   integration settings are those of the released enable bench.
+
+The keeper asked too much of the driver
+   The first cut's 0.15/4 um keeper took 3.2 to 10.2 uA from the driver until the pin read
+   high, so a pin tied high through 100 kOhm would never have read high. 0.15/40 um took a
+   tenth of that, but the tunnelling of its 6 um2 gate, on VDD while the pin reads low, added
+   47 nA a pin to the power-down current at ff, 110 C (0.890 against 0.795 uA). 0.15/12 um
+   takes 1.2 to 4.3 uA and leaves 0.817 uA.

@@ -396,11 +396,15 @@ so, and its row is in signoff/pending.
        draws 16.4 uA in the control block, RANGE at 0.50 to 0.60 V takes the circuit to 53.5
        to 59.6 uA (tt, 27 C), and a floating EN leaves the power-down switches half on.
      - serious
-     - Not landed. A first cut (a weak pull-down, a Schmitt trigger and long channels at each
-       input, and a glitch filter on EN) met its rows where it ran, but ngspice stopped in the
-       start-up cell's sense unit at 13 points (design notes, Input pins, a first cut that did
-       not land).
-     - reuvref_input_pins in signoff/pending
+     - Each input has a weak pull-down (one 0.15/480 um NMOS on the pin), a keeper, a
+       Schmitt trigger of 4 um devices and small inverters; EN passes a glitch filter of
+       about 0.2 us. The first cut's simulator stops in the start-up cell's saturated sense
+       unit went with one long pull-down device, weaker feedback in the filter's Schmitt
+       trigger and a thresholds bench on the control block alone (design notes, Input pins).
+       CURV0, CURV1 and BUFEN take the same stage when their blocks are built.
+     - own rows floating_vref, floating_current, en_rise, en_fall, range_rise, range_fall,
+       midrail_current, midrail_corners, pins_high, glitch_ignored, glitch_settle,
+       glitch_stuck and glitch_peak
    * - 36
      - The datasheet gave the supply current at tt only; fast, 1.32 V, 110 C draws 52.8 uA.
      - minor

@@ -33,7 +33,8 @@ sources.
   mirror runs; released on a copy of the mirror current, Q1's own current and bias_n
   reuvref_headroom: VDD - string_top under about 0.13 V ──► starve, which ties pair_b to
   mirror_gate in reuvref_startup (no Miller wind-up while the mirror has no room)
-  EN, RANGE ──► reuvref_control (en_p, en_n, range_p, range_n)
+  EN, RANGE ──► reuvref_control: pull-down, keeper and Schmitt trigger at each pin, glitch
+               filter on EN ──► en_p, en_n, range_p, range_n
 ```
 
 Each block is one hand-written SPICE subcircuit in spice/, except reuvref_core.spice, which
@@ -124,7 +125,6 @@ of them is a row of the specification:
 | noise_stretch | the stretch row on output noise (60 uVrms) is missed at 110 to 254 uVrms; it is printed and gates nothing |
 | reuvref_curvature | the curvature-correction trim is not built; its first measurements are in the design notes (Curvature of VREF) |
 | reuvref_buffer | the buffered output is not built |
-| reuvref_input_pins | defined input pins are not built: a first cut met its rows where it ran, but ngspice stopped in the start-up cell's sense unit at 13 points, so EN and RANGE still drive minimum-size inverters |
 
 Since the release, the lock's spread row has its lower limit (-3 %), the drawn core has
 contacted ptap lines through its bipolar array and an own check of LU.b, the start-up cell
@@ -136,8 +136,9 @@ curvature-fit` record sweeps outside CI (design notes). The figures under Result
 of that CI run; the release verdicts above belong to commit 366b098, and no `signoff run
 --release` has been made since.
 
-reuvref has no clocked logic: EN and RANGE are decoded by the transistor inverters of
-reuvref_control. So there is no OpenROAD flow, no logic bench and no logic fault.
+reuvref has no clocked logic: EN and RANGE pass the transistor input stages of
+reuvref_control (a weak pull-down, so a floating pin reads low, a Schmitt trigger, and a
+glitch filter of about 0.2 us on EN falling). So there is no OpenROAD flow, no logic bench and no logic fault.
 
 ## Use
 

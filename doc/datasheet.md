@@ -22,12 +22,38 @@ where R3 is the string from the selected tap to ground and 2 is the ratio of M3 
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | substrate and ground |
-| EN | input, CMOS level on VDD | high: running. Low: power-down, VREF pulled to ground through the string |
-| RANGE | input, CMOS level on VDD | low: 0.50 V. High: 0.80 V. Static while EN is high |
+| EN | input, CMOS level on VDD, Schmitt trigger, pulled down inside | high: running. Low or left open: power-down, VREF pulled to ground through the string. A low pulse of up to 50 ns is ignored |
+| RANGE | input, CMOS level on VDD, Schmitt trigger, pulled down inside | low or left open: 0.50 V. High: 0.80 V. Static while EN is high |
 | VREF | output | high impedance (the R3 string through a transmission gate), for a MOS gate and up to 5 pF |
 
-EN and RANGE are decoded by the transistor inverters of reuvref_control. The macro has no
-clocked logic and no digital block, so there is no logic flow or timing view.
+EN and RANGE pass the transistor input stages of reuvref_control. The macro has no clocked
+logic and no digital block, so there is no logic flow or timing view.
+
+### Inputs
+
+Each input has a pull-down, so that an open pin reads low, a keeper that holds a pin reading
+low, and a Schmitt trigger on long-channel devices, so that a pin held near mid-rail by a
+driver whose domain is off draws little current. EN passes a glitch filter: a rising EN acts at
+once, a falling EN after about 0.2 us, so a low pulse of up to 50 ns leaves VREF within 1 %
+and a longer one powers the reference down and restarts it within the enable rows. The
+figures are from `signoff sim` of the thresholds, pins, floating, midrail and glitch benches
+on the schematic of every block (all corners, -20, 27 and 110 C), on the change that added the
+input stages; the README names the CI run that checks their rows.
+
+| Parameter | Conditions | Min | Max | Unit |
+|---|---|---|---|---|
+| rising threshold, EN and RANGE | ramp of 24 mV/us through 1 kOhm | 57.2 | 60.3 | % of VDD |
+| falling threshold, EN and RANGE | as above | 33.8 | 36.5 | % of VDD |
+| hysteresis | as above | 0.25 | 0.33 | V |
+| pull-down current, pin held high | VDD 1.08 V | 33 | 97 | nA |
+| keeper current that a driver supplies until the pin reads high | | 1.2 | 4.3 | uA |
+| supply current, EN open | | | 0.82 | uA |
+| supply current, one input at VDD/2 | tt | | 48.9 | uA |
+| supply current, one input at VDD/2 | every corner | | 55.5 | uA |
+| low pulse on EN that is ignored (VREF within 1 %) | | 50 | | ns |
+
+A driver that ties a pin high through a resistor must supply the keeper's 4.3 uA at the
+rising threshold, so its resistance should stay under about 100 kOhm at 1.08 V.
 
 ## Operating conditions
 
