@@ -884,3 +884,13 @@ The keeper asked too much of the driver
    tenth of that, but the tunnelling of its 6 um2 gate, on VDD while the pin reads low, added
    47 nA a pin to the power-down current at ff, 110 C (0.890 against 0.795 uA). 0.15/12 um
    takes 1.2 to 4.3 uA and leaves 0.817 uA.
+
+CI's time with the input pins
+   The .ci/run of commit a552b90 took 30.3 minutes, against 22.4 before, and missed
+   model_committed_settle at the slow corner, 110 C, range 1 (-0.032 us): the committed files
+   still came from the circuit before the input stages. ``make coefficients`` refitted them
+   (``signoff sim signoff/reuvref.toml model --corner tt,slow,fast`` then gave 0.037 to
+   1.39 us). The glitch bench took 27 minutes of simulation over its 36 runs; it now pulses
+   EN at 30 us and stops at 60 us with a 50 ns step (16 minutes; its rows gave the same
+   figures within 0.4 us of settling and 0.01 % of peak), and midrail_corners runs at 27 and
+   110 C only, where the current is highest.
