@@ -894,3 +894,15 @@ CI's time with the input pins
    EN at 30 us and stops at 60 us with a 50 ns step (16 minutes; its rows gave the same
    figures within 0.4 us of settling and 0.01 % of peak), and midrail_corners runs at 27 and
    110 C only, where the current is highest.
+
+The input stages reshuffled the spread samples
+   In the .ci/run of commit bb6854e the spread row read -2.29/+1.76 % at range 0 and
+   -2.30/+1.73 % at range 1 (3 sigma about the mean 2.03 and 2.02 %), against -2.04/+1.73
+   and -1.99/+1.66 % (1.89 and 1.83 %) at commit cd662e5. The input stages cannot move VREF;
+   the kit's mismatch is drawn device by device in netlist order, and reuvref_control came
+   first in the top level, so its new devices shifted every later draw. With it moved last
+   (``signoff sim signoff/reuvref.toml mismatch --corner tt -j 8`` on that change) range 0
+   gave -2.04/+1.73 % again and range 1 -2.07/+1.73 %. Two sample sets of the same circuit
+   thus gave 1.89 and 2.03 % for 3 sigma about the mean, about what 40 samples allow (the
+   estimate of a sigma from 40 samples has a spread of about 11 %). The control block now
+   stays last, so that changes to the input stages leave the analog blocks' samples alone.
