@@ -36,9 +36,10 @@ low, and a Schmitt trigger on long-channel devices, so that a pin held near mid-
 driver whose domain is off draws little current. EN passes a glitch filter: a rising EN acts at
 once, a falling EN after about 0.2 us, so a low pulse of up to 50 ns leaves VREF within 1 %
 and a longer one powers the reference down and restarts it within the enable rows. The
-figures are from `signoff sim` of the thresholds, pins, floating, midrail and glitch benches
-on the schematic of every block (all corners, -20, 27 and 110 C), on the change that added the
-input stages; the README names the CI run that checks their rows.
+figures are from the .ci/run of commit 0f65991 (thresholds on reuvref_control alone, the rest
+on the whole circuit with the drawn core extracted; all corners, -20, 27 and 110 C), but the
+pull-down and keeper currents, which its benches print without a row, come from `signoff sim`
+of the pins and thresholds benches on the change that added the input stages.
 
 | Parameter | Conditions | Min | Max | Unit |
 |---|---|---|---|---|
