@@ -835,7 +835,8 @@ once it has run:
 - EN left open: VREF at most 2.19 mV and 0.817 uA at worst (fast, 110 C), inside the
   power-down rows.
 - Thresholds on a 24 mV/us ramp through 1 kOhm: rising 57.2 to 60.1 % of VDD, falling 33.8
-  to 36.2 % for EN and 34.3 to 36.5 % for RANGE, with 0.25 to 0.33 V of hysteresis.
+  to 36.2 % for EN and 34.3 to 36.5 % for RANGE, with 0.24 to 0.32 V of hysteresis (as
+  printed in the .ci/run of commit 0f65991).
 - Pull-down current with the pin held at 1.08 V: 33 nA (slow, 110 C) to 97 nA (fast,
   110 C). The keeper takes 1.2 to 4.3 uA from the driver until the pin reads high.
 - One input at VDD/2: 48.9 uA at worst at tt (RANGE from low, 110 C), 55.5 uA at worst at

@@ -37,15 +37,14 @@ driver whose domain is off draws little current. EN passes a glitch filter: a ri
 once, a falling EN after about 0.2 us, so a low pulse of up to 50 ns leaves VREF within 1 %
 and a longer one powers the reference down and restarts it within the enable rows. The
 figures are from the .ci/run of commit 0f65991 (thresholds on reuvref_control alone, the rest
-on the whole circuit with the drawn core extracted; all corners, -20, 27 and 110 C), but the
-pull-down and keeper currents, which its benches print without a row, come from `signoff sim`
-of the pins and thresholds benches on the change that added the input stages.
+on the whole circuit with the drawn core extracted; all corners, -20, 27 and 110 C); the
+hysteresis, pull-down and keeper currents are printed by its benches without a row.
 
 | Parameter | Conditions | Min | Max | Unit |
 |---|---|---|---|---|
 | rising threshold, EN and RANGE | ramp of 24 mV/us through 1 kOhm | 57.2 | 60.3 | % of VDD |
 | falling threshold, EN and RANGE | as above | 33.8 | 36.5 | % of VDD |
-| hysteresis | as above | 0.25 | 0.33 | V |
+| hysteresis | as above | 0.24 | 0.32 | V |
 | pull-down current, pin held high | VDD 1.08 V | 33 | 97 | nA |
 | keeper current that a driver supplies until the pin reads high | | 1.2 | 4.3 | uA |
 | supply current, EN open | | | 0.82 | uA |
