@@ -76,12 +76,10 @@ Verilator with the coefficients that its bench fitted at that corner; "drawn cor
 core's own layout checks. Unless a row says otherwise, min and max are over the three
 corners, the three temperatures and both ranges, and typ is tt, 27 C.
 
-The figures are those of `signoff run --release` on signoff/reuvref.toml at commit 366b098
-(2026-12-25), in which all 32 rows were met. Where typ has two values they are range 0 and
-range 1. Since that release the start-up cell and the core's substrate ties have changed;
-README.md, under Results, gives every row of the .ci/run of commit cd662e5 on the present
-circuit (for example the ramp settling at worst 16.85 us in place of 19.1 us, and the spread
--2.04 to 1.73 %, 3 sigma about the mean 1.89 %). This table is refreshed at the next release.
+The figures are those of the .ci/run of commit 0f65991 on a clean clone (2026-12-26), in which
+every row of signoff/reuvref.toml was met (49 of 49) and it ended SIGNOFF PASS; the release
+run of commit 366b098 is the last `signoff run --release`. Where typ has two values they are
+range 0 and range 1.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -89,26 +87,26 @@ circuit (for example the ramp settling at worst 16.85 us in place of 19.1 us, an
 | VREF, RANGE high | | 0.7946 | 0.7985 | 0.8034 | V | extracted |
 | VREF against nominal | tt, 27 C | | -0.18, -0.19 | | % | extracted |
 | VREF against nominal | | -0.67 | | 0.43 | % | extracted |
-| untrimmed spread, mean minus and plus 3 sigma of 40 mismatch samples | tt, 27 C | -2.00 | | 1.43 | % | extracted |
-| untrimmed spread, 3 sigma about the mean | tt, 27 C | | | 1.72 | % | extracted |
-| drift, box method over -20 to 110 C | each corner and range | 4.9 | 4.9, 5.3 | 15.5 | ppm/C | extracted |
-| lowest supply rejection from DC to 10 kHz | | 47.2 | 59.4, 55.8 | | dB | extracted |
+| untrimmed spread, mean minus and plus 3 sigma of 40 mismatch samples | tt, 27 C | -2.07 | | 1.73 | % | extracted |
+| untrimmed spread, 3 sigma about the mean | tt, 27 C | | 1.88, 1.90 | | % | extracted |
+| drift, box method over -20 to 110 C | each corner and range | 4.9 | 4.9, 5.4 | 15.5 | ppm/C | extracted |
+| lowest supply rejection from DC to 10 kHz | | 47.3 | 59.0, 55.1 | | dB | extracted |
 | lowest supply rejection from DC to 10 kHz | VDD 1.08 and 1.32 V | 45.9 | | | dB | extracted |
 | supply current, running | tt, -20 to 110 C | 41.0 | 43.2 | 47.2 | uA | extracted |
-| supply current, running | every corner, -20 to 110 C (supply bench, `signoff sim` on commit 4222f66) | 37.0 | | 52.8 | uA | extracted |
-| supply current, EN low | | 0.03 | 0.04 | 0.78 | uA | extracted |
-| VREF with EN low | | 0.01 | 0.08, 0.13 | 2.19 | mV | extracted |
-| settling to 1 % from the start of a 10 us supply ramp, EN tied to VDD | | 12.4 | 15.6, 15.9 | 19.1 | us | extracted |
-| settling to 1 % after EN rises | | 7.1 | 8.8, 9.1 | 11.6 | us | extracted |
-| peak above final, supply ramp | | 0 | 1.4, 0 | 5.8 | % | extracted |
-| peak above final, EN rising or restarting | | 0 | 0 | 8.1 | % | extracted |
-| settling to 1 % after a supply dip to 0.75 V or 0 V returns | 1 us edges, 5 us at the bottom | 0.5 | 1.5 to 9.1 | 13.2 | us | extracted |
-| peak above final after a supply dip | | 0 | 0 to 4.5 | 8.9 | % | extracted |
-| start-up cell current after release | | 0.004 | 0.007 | 0.028 | uA | extracted |
-| phase margin of the core loop | | 62.2 | 75.7, 76.3 | 86.6 | deg | extracted |
-| phase margin of the equaliser loop | | 82.1 | 87.8, 84.8 | 93.1 | deg | extracted |
-| output noise, 10 Hz to 100 kHz, estimated from .noise | | 110 | 131, 205 | 254 | uVrms | extracted |
-| model VREF, RANGE low | | 0.4966 | 0.4992 | 0.5021 | V | model |
+| supply current, running | every corner, -20 to 110 C | 37.0 | | 52.9 | uA | extracted |
+| supply current, EN low or open | | 0.02 | 0.04 to 0.05 | 0.82 | uA | extracted |
+| VREF with EN low or open | | 0.01 | 0.08, 0.13 | 2.19 | mV | extracted |
+| settling to 1 % from the start of a 10 us supply ramp, EN tied to VDD | | 11.5 | 15.2, 15.5 | 16.9 | us | extracted |
+| settling to 1 % after EN rises | | 7.3 | 9.0, 9.3 | 11.3 | us | extracted |
+| peak above final, supply ramp | | 0 | 1.9, 0 | 4.2 | % | extracted |
+| peak above final, EN rising, restarting or after a low pulse on EN | | 0 | 0 | 8.1 | % | extracted |
+| settling to 1 % after a supply dip to 0.75 V or 0 V returns | 1 us edges, 5 us at the bottom | 0.5 | 1.5 to 8.1 | 11.1 | us | extracted |
+| peak above final after a supply dip | | 0 | 0 to 3.8 | 5.9 | % | extracted |
+| start-up cell current after release | | 0.005 | 0.008 | 0.034 | uA | extracted |
+| phase margin of the core loop | | 62.6 | 76.8, 78.2 | 86.6 | deg | extracted |
+| phase margin of the equaliser loop | | 82.1 | 87.7, 84.9 | 93.1 | deg | extracted |
+| output noise, 10 Hz to 100 kHz, estimated from .noise | | 111 | 134, 213 | 253 | uVrms | extracted |
+| model VREF, RANGE low | | 0.4966 | 0.4992 | 0.5022 | V | model |
 | model VREF, RANGE high | | 0.7946 | 0.7987 | 0.8034 | V | model |
 | model drift, box method over -20 to 110 C | each corner and range | 7.0 | 7.0 | 15.5 | ppm/C | model |
 | model against transistors | corner's supply and far end of the supply range | 0.03 | 0.10, 0.21 | 0.48 | mV | model and extracted |
@@ -128,7 +126,7 @@ With EN tied to VDD, VREF settles within 1 % by 20 us after the start of a 10 us
 every corner, with no zero state. After an EN rising edge at steady supply it settles in 7 to
 12 us. The start-up overshoots by up to 8 % of the final value at the fast corner; a stage
 that must not see that should wait for the settling time. The start-up cell releases and
-then draws under 0.03 uA.
+then draws under 0.035 uA.
 
 With EN low the mirror's gate is pulled to VDD, the OTA, equaliser and bias cell are cut off,
 VREF falls to within a few millivolts of ground and the supply current is under 1 uA. EN
@@ -136,15 +134,17 @@ rising again restarts the reference as from power-up. A supply dip to 0.75 V or 
 edges, 5 us at the bottom) recovers within 20 us of the supply's return.
 
 The model draws the start-up as a delay and a first-order settle, with coefficients from the
-model bench at each corner's own temperature:
+model bench at 110 C, range 1, where each corner starts slowest after the enable edge, so that
+a system check timed on the model never starts before the transistors have settled:
 
 | Corner | Start-up level | Delay after the trigger | Time constant | Supply sensitivity |
 |---|---|---|---|---|
-| tt, 27 C | 0.916 V | 1.82 us | 0.99 us | 0.028 %/V |
-| slow, -20 C | 0.899 V | 2.29 us | 2.42 us | -0.044 %/V |
-| fast, 110 C | 0.951 V | 1.58 us | 0.86 us | 0.071 %/V |
+| tt, 110 C | 0.948 V | 2.53 us | 1.57 us | 0.038 %/V |
+| slow, 110 C | 0.944 V | 3.90 us | 1.59 us | 0.087 %/V |
+| fast, 110 C | 0.951 V | 2.02 us | 1.34 us | 0.072 %/V |
 
-These are the coefficient files of `make coefficients` at commit 4af27bf. The start-up level
+These are the coefficient files of `make coefficients` run on commit a552b90 and committed in
+bb6854e. The start-up level
 is the supply at which VREF falls 1 % out of regulation on a slow supply fall. The model
 holds VREF at zero below it and starts again when the supply comes back through it with EN
 high.
