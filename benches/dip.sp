@@ -3,14 +3,15 @@
 .include load.spice
 .param vdd=1.2 range=1 depth=0
 .csparam nominal={0.5 + 0.3*range}
-.csparam fall=40u back=46u
+.csparam fall=30u back=36u
 
-* Supply through 1 Ohm: a 10 us ramp with EN tied high, 30 us of running, then 1 us down to
+* Supply through 1 Ohm: a 10 us ramp with EN tied high, 20 us of running (the ramp start-up
+* settles within 17 us at every corner), then 1 us down to
 * depth (volts), 5 us there and 1 us back to vdd. EN follows the supply, RANGE is static,
 * both through 1 kOhm.
-vsupply supply 0 pwl(0 0 10u {vdd} 40u {vdd} 41u {depth} 46u {depth} 47u {vdd})
+vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd} 31u {depth} 36u {depth} 37u {vdd})
 rsupply supply vdd 1
-ven en_drive 0 pwl(0 0 10u {vdd} 40u {vdd} 41u {depth} 46u {depth} 47u {vdd})
+ven en_drive 0 pwl(0 0 10u {vdd} 30u {vdd} 31u {depth} 36u {depth} 37u {vdd})
 ren en_drive en 1k
 vrange range_drive 0 {vdd*range}
 rrange range_drive range 1k
@@ -30,13 +31,13 @@ xload vref 0 reuvref_load
 .control
 set num_threads=1
 save v(vref) v(xdut.mirror_gate) v(xdut.bias_n) v(xdut.xstartup.kick) i(vbias_supply) i(vstartup_ground)
-tran 50n 110u
-if time[length(time) - 1] < 109.9u
+tran 50n 75u
+if time[length(time) - 1] < 74.9u
   echo "error: transient stopped early"
   quit 1
 end
 linearize
-let stop = 110u
+let stop = 75u
 let tail = time ge (stop - 5u)
 let final = mean(v(vref) * tail) / mean(tail)
 

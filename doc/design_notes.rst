@@ -895,6 +895,10 @@ CI's time with the input pins
    EN at 30 us and stops at 60 us with a 50 ns step (16 minutes; its rows gave the same
    figures within 0.4 us of settling and 0.01 % of peak), and midrail_corners runs at 27 and
    110 C only, where the current is highest.
+   The .ci/run of commit 71c6d02 then took 30.0 minutes (29.2 for 0f65991, with the same
+   benches). The dip bench now dips at 30 us in place of 40 us and stops at 75 us in place of
+   110 us; ``signoff sim signoff/reuvref.toml dip --corner tt,slow,fast -j 8`` gave the same
+   worst figures as before (11.1 us, 99.33 %, 5.95 %) in 23 minutes of simulation against 27.
 
 The input stages reshuffled the spread samples
    In the .ci/run of commit bb6854e the spread row read -2.29/+1.76 % at range 0 and
