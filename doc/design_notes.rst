@@ -829,8 +829,8 @@ weak NOR of EN and the filter, so a rising EN passes straight through and a fall
 about 0.2 us. Its first cut was built at commit 1240a2f and held back by the simulator stops
 below. The figures here are from ``signoff sim signoff/reuvref.toml thresholds floating
 midrail glitch pins enable --corner tt,slow,fast -j 8`` on the working tree of this change
-(schematic of every block, so not the extracted core), and from the .ci/run named in README
-once it has run:
+(schematic of every block, so not the extracted core); the hysteresis is as printed in the
+.ci/run of commit 0f65991:
 
 - EN left open: VREF at most 2.19 mV and 0.817 uA at worst (fast, 110 C), inside the
   power-down rows.
@@ -892,8 +892,9 @@ CI's time with the input pins
    still came from the circuit before the input stages. ``make coefficients`` refitted them
    (``signoff sim signoff/reuvref.toml model --corner tt,slow,fast`` then gave 0.037 to
    1.39 us). The glitch bench took 27 minutes of simulation over its 36 runs; it now pulses
-   EN at 30 us and stops at 60 us with a 50 ns step (16 minutes; its rows gave the same
-   figures within 0.4 us of settling and 0.01 % of peak), and midrail_corners runs at 27 and
+   EN at 30 us and stops at 60 us with a 50 ns step (16 minutes; the settling moved by at
+   most 0.23 us, the peak by 0.01 %, and the excursion after 10 and 50 ns pulses rose from
+   under 0.0001 % to under 0.0005 %, against 1 %), and midrail_corners runs at 27 and
    110 C only, where the current is highest.
    The .ci/run of commit 71c6d02 then took 30.0 minutes (29.2 for 0f65991, with the same
    benches). The dip bench now dips at 30 us in place of 40 us and stops at 75 us in place of
