@@ -12,7 +12,7 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all netlists gds plot plots typical model model-test coefficients crossings curvature-fit latchup test signoff pending unit check-core clean
+.PHONY: all netlists gds plot plots typical model model-test coefficients crossings enable-spread curvature-fit latchup test signoff pending unit check-core clean
 
 all: typical
 
@@ -127,6 +127,25 @@ crossings: netlists gds
 	  $(SIGNOFF) sim signoff/reuvref_crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -E '^row |exited|error' build/crossings/$$bench.log; \
+	done; \
+	exit $$status
+
+# The enable edge at the slow corner, -20 C, over 100 fixed-seed mismatch samples at each
+# range, once with the core's schematic and once with the drawn core extracted, outside CI
+# because its 400 transients take about 17 minutes on 8 cores. A missed row fails the target
+# after both runs. The results are recorded in the design notes with their run.
+ENABLE_SPREAD_CONFIG := signoff/reuvref_enable_spread.toml
+
+enable-spread: netlists gds
+	mkdir -p build/enable_spread
+	status=0; \
+	for view in schematic extracted; do \
+	  flag=$$( [ $$view = schematic ] && echo --schematic ); \
+	  $(SIGNOFF) sim $(ENABLE_SPREAD_CONFIG) enable_spread $$flag -j $(JOBS) \
+	    --out build/enable_spread/$$view > build/enable_spread/$$view.log 2>&1 || status=1; \
+	  echo "enable-spread, $$view core:"; \
+	  grep -E '^(enable_spread|row) ' build/enable_spread/$$view.log \
+	    || { echo "make enable-spread: no figures, see build/enable_spread/$$view.log"; status=1; }; \
 	done; \
 	exit $$status
 

@@ -2,7 +2,7 @@
 .include reuvref_probed.spice
 .include load.spice
 .param vdd=1.08 range=1
-.param skew=1 mode=0
+.param skew=1 mode=0 inject=0
 .csparam nominal={0.5 + 0.3*range}
 .csparam edge={30u*mode}
 
@@ -28,6 +28,11 @@ bskew_b skew_gate_b 0 v = {skew} > 0 ? v(xdut.mirror_gate) : v(vdd)
 bskew_a skew_gate_a 0 v = {skew} < 0 ? v(xdut.mirror_gate) : v(vdd)
 xskew_b xdut.node_b skew_gate_b vdd vdd sg13_lv_pmos w=0.53u l=6u ng=1 as=0.18p ad=0.18p ps=1.74u pd=1.74u
 xskew_a xdut.node_a skew_gate_a vdd vdd sg13_lv_pmos w=2.1u l=6u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+
+* A fixed current into node_b (inject, in nA), present from power-up whatever the mirror
+* carries. Below Q1's turn-on node_a equals node_b at any current, so an imbalance that does
+* not shrink with the mirror current is the harder case there.
+iinject vdd xdut.node_b dc {inject*1n}
 
 * rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own;
 * without it the first operating point, at zero supply, stalled for minutes (singular matrix)

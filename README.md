@@ -160,7 +160,10 @@ glitch filter of about 0.2 us on EN falling). So there is no OpenROAD flow, no l
 Other targets: `make model` (the model bench's probe and the model's testbench, built with
 Verilator), `make model-test` (the model's testbenches; `MODEL_COEFFICIENTS=FILE` picks
 another coefficient file, model/reuvref_tt.coef by default), `make coefficients` (the three
-corner files from the model bench), `make curvature-fit` (the drift bench at every corner
+corner files from the model bench), `make enable-spread` (the enable edge at the slow
+corner, -20 C, over 100 mismatch samples a range on the core's schematic and on the drawn
+core, about 17 minutes on 8 cores and outside CI; the results are in the design notes),
+`make curvature-fit` (the drift bench at every corner
 and range, fitted to a line plus a T ln T term, about 4 minutes at two jobs and outside CI;
 the results are in the design notes), `make plot` (the layout plot), `make plots` (the
 datasheet's plots, about 25 minutes at two jobs) and `make clean`.
@@ -246,7 +249,7 @@ made from the GDS by doc/plot_layout.py (`make plot`).
 | layout/ | reuvref_core.py, the klayout.db script of the core; latchup.py, the check of LU.b as the specification states it |
 | benches/ | ngspice decks, one for each bench the rows name; model.py and model_fit.py, the model bench; curvature_fit.py, the fit of the drift bench's VREF(T); load.spice (the next stage on VREF), reuvref_probed.spice (the top level with probe points), running_state.spice (operating-point start values) |
 | model/ | reuvref.sv (the model), reuvref_probe.sv (the model bench's driver), reuvref_tb.sv and reuvref_unknown_tb.sv (the testbenches), reuvref_expected.svh (the testbenches' own reader and equation), the three generated coefficient files |
-| signoff/ | reuvref.toml (every row, on the extracted core), reuvref_core.toml (the drawn core: DRC, LVS, drift), the locked limits copies, pending |
+| signoff/ | reuvref.toml (every row, on the extracted core), reuvref_core.toml (the drawn core: DRC, LVS, drift), reuvref_crossings.toml and reuvref_enable_spread.toml (sweeps outside CI, for `make crossings` and `make enable-spread`), the locked limits copies, pending |
 | tests/ | short tests of the core generator, the layout plan, the benches' shared netlists, the model bench's measurements, the plot readers, the curvature fit, the repository and the model's handling of bad coefficient files; tests/cases holds hand-made coefficient files, tests/faults the planted-bug patches |
 | doc/ | datasheet.md and its plots with their scripts, design_review.rst (review findings and their fixes), design_notes.rst (failures met while building, with cause and fix) |
 
