@@ -912,3 +912,82 @@ The input stages reshuffled the spread samples
    thus gave 1.89 and 2.03 % for 3 sigma about the mean, about what 40 samples allow (the
    estimate of a sigma from 40 samples has a spread of about 11 %). The control block now
    stays last, so that changes to the input stages leave the analog blocks' samples alone.
+
+Enable edge with mismatch
+-------------------------
+
+A part stuck near half of VREF after EN rose
+   ``make enable-spread`` runs the enable edge (1 ns edge through 1 kOhm after 20 us of
+   power-down at a steady 1.08 V) at the slow corner, -20 C, over 100 fixed-seed mismatch
+   samples at each range, once on the core's schematic and once on the drawn core extracted.
+   On the circuit of commit a5ab5e6 the schematic run gave 14 of its 200 points over 20 us,
+   and sample 91 still at 48.8 % of nominal (range 1) with kick high 50 us after the edge.
+   The extracted run gave none (9.5 to 12.1 us). The stuck sample sat with node_a 1.4 mV
+   above node_b at about 0.45 V, below Q1's turn-on, creeping up on the kick alone. The
+   startup_skew bench with a fixed 40 nA into node_b from power-up, on the nominal circuit,
+   stayed at 22.3 % of nominal (slow, -20 C, enable edge).
+
+   Cause: below Q1's turn-on R2a = R2b/4 makes node_a equal node_b at any mirror current, so
+   there the loop has no sign of its own. The OTA's offset and the errors of the mirror and of
+   R2a against R2b (about 5 mV at 3 sigma near 0.45 V) decided it, against a tilt of 8 nA out
+   of node_b (about 2 mV). Driven down, the current fell until sense dropped and the driver
+   became a diode again; with the bias kick already released, that diode holds the mirror at
+   about 22 % of its current at this corner, below the point where sense rises again, and
+   the kick on mirror_gate alone cannot lift it.
+
+   Fix: the tilt is half a bias unit into node_a while kick is high. Below Q1's turn-on it
+   lifts node_a by about 30 mV; once Q1 conducts, node_a's impedance is about 4 kOhm against
+   60 kOhm at node_b, so it moves the running balance far less than a current at node_b
+   would. The nominal circuit now starts with up to 100 nA into node_b and stays down with
+   120 nA (slow, -20 C, enable edge). Two npn13G2 units at node_a take the tilt current back
+   as Q1 nears its running density, the bias kick ends with kick at the latest, and kick_n
+   comes from a detector whose pull-up is a copy of the bias current. With the start-up
+   cell last in the top level, so that both circuits drew the same samples for every other
+   block, the schematic run gave 12 of 200 points over 20 us (up to 43.1 us) before the fix
+   and none after (9.25 to 11.6 us), and the extracted run 9.2 to 12.25 us before and 8.95
+   to 11.35 us after, every final value within 98.66 to 102.0 % of nominal. These four runs
+   were ``signoff sim signoff/reuvref_enable_spread.toml enable_spread -j 8``, with
+   ``--schematic`` for the schematic ones, on the working tree of this change with the start-up
+   cell of commit a5ab5e6 copied in for the runs before the fix.
+
+   The runs named with a variant below were copies of the decks of ``signoff sim`` runs on
+   the extracted core with reuvref_startup replaced, on the nominal circuit; their folders
+   were not kept. The attempts, in order:
+
+   1. A copy of the bias unit's 24/12 um at half its current into node_a, behind a PMOS
+      switch on an inverted kick: the nominal circuit started with 120 nA into node_b, but
+      the ramp start-up at the slow corner, 110 C, range 1 settled at 18.2 us against 15.25 us,
+      because its 1.2 pF of gate on bias_p slowed the bias cell's start. A quarter of a unit
+      settled at 16.9 us there but stayed down with 80 nA.
+   2. A copy of the mirror (1/8, 1/6 and 1/4 of a unit) into node_a: 14.75 us on that ramp,
+      but the enable peak at the fast corner, 110 C, range 0 rose from 8.07 to 9.5, 10.1 and
+      11.3 %.
+   3. A small copy of the bias unit (2/2 um, half its current): 14.3 us, but an enable peak
+      of 10.8 % (9.3 % at a quarter). The peak came from the bias kick, which its own copy
+      released about 1.5 us after kick, with bias_n 15 mV high.
+   4. The bias kick ended by the inverted kick, with an inverter of 0.15/4 um devices: an
+      enable peak of 5.5 %, but the ramp start-up at the fast corner, 110 C, range 0 took
+      25 us, because on a ramp kick reaches only about 0.5 V there and the inverter read that
+      as a release. Feeding the bias kick from kick in place of the store gave 3.7 % but
+      20.1 us on the slow ramp at 110 C. The bias kick's hold on node_b in place of node_a
+      changed nothing.
+   5. The detector with a bias-current pull-up and a stack of two long NMOS, with the tilt
+      returned by the two units: the rows below.
+
+   A single 0.15/4 um NMOS in the detector leaked 6.6 nA at ff, 110 C into the release row,
+   so it is a stack of two 0.15/10 um. The return units' emitter switch as a stack of two
+   1/2 um stopped the startup bench at the slow corner, -20 C, range 1 (time step too small
+   in the sense unit 4.76 us into the ramp); one 1/4 um and a stack of two 0.6/1 um ran, and
+   the stack keeps the release row lower (0.039 against 0.041 uA at fast, 110 C).
+
+   ``signoff sim signoff/reuvref.toml enable startup startup_skew dip --corner tt,slow,fast
+   -j 8`` on the fixed circuit (before the start-up cell moved in the top level, which no
+   bench of these runs with mismatch) met every row: ramp settling 16.8 us at worst (16.85
+   before), enable settling 10.6 us (11.25), enable peak 8.01 % (8.07), release current
+   0.039 uA (0.034), power-down current 0.84 uA (0.82), dip settling 12.35 us (11.1), dip
+   peak 5.73 % (5.95), and 10.5 us with 40 nA into node_b.
+
+   Why the extracted core started every sample before the fix, where the schematic did not,
+   was not traced. Without mismatch the extracted core stays down with 40 nA into node_b too
+   (22.3 %), so it is not free of the fault; the schematic was not run so. The extraction
+   adds only 77 and 40 fF of wiring to node_a and node_b, against the 4.8 pF on node_a.

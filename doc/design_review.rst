@@ -371,7 +371,7 @@ Fifth review: the released circuit, and the plan for its modes
 The released circuit was read as at a design review, with a few short runs at points the rows
 do not visit, and the plan for its modes (defined inputs, the curvature trim and the buffered
 output) was then read and worked by hand and with short runs of the kit's devices. Lines 34 to
-47 are its findings. The "Fix" column says what the project has done; a fix not built yet says
+47 are its findings, and line 48 was found later in a mismatch run of the enable edge. The "Fix" column says what the project has done; a fix not built yet says
 so, and its row is in signoff/pending.
 
 .. list-table::
@@ -491,3 +491,9 @@ so, and its row is in signoff/pending.
        release discharges only the kick devices' gates: 16.85 us (design notes, Start-up
        margin).
      - startup_settle and skew_settle rows
+   * - 48
+     - After EN rises (slow, -20 C), 7 % of mismatch samples of the core's schematic settle late
+       or hang: below Q1's turn-on node_a equals node_b.
+     - serious
+     - Kick-gated tilt into node_a.
+     - skew_fixed_settle, make enable-spread

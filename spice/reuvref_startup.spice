@@ -98,8 +98,8 @@ xsense collector node_a release VSS npn13G2 Nx=1 selft=0
 xrelease_bias release bias_n VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Power-down. The long switch on sense keeps its leakage out of the release row at 110 C.
-* The sense unit's collector floats in power-down once sense has fallen; after the tilt and
-* the anti-windup switch were added, the enable bench stopped as EN fell (time step too small
+* The sense unit's collector floats in power-down once sense has fallen; after the first
+* tilt and the anti-windup switch were added, the enable bench stopped as EN fell (time step too small
 * in this npn13G2). This switch to ground (finding 23) did not cure that; the integration
 * settings of the benches did (design notes).
 xoff_release release en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -122,16 +122,40 @@ xshort pair_b starve mirror_gate VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0
 * slow corner, -20 C took 22.65 us against 19.2 us, so the monitor acts only after release.
 xdisarm starve kick VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Tilt while kicking: about 8 nA out of node_b (1/107 of a bias unit) until kick falls. With
-* a 3-sigma imbalance into node_b (the startup_skew bench), the enable at the slow corner,
-* -20 C stayed at 42 % of nominal with kick high: below Q1's turn-on node_a equals node_b, and
-* the imbalance held the OTA against the kick. The tilt takes it to the final value in 13 us.
-* Stronger tilts overshot the enable edge at the fast corner, 110 C, range 0: 14 % with a
-* 0.5/4 um sink and 10.4 % with 0.3/8 um. Two kick-gated devices in series keep their leakage
-* out of the release row.
-xtilt_1 node_b kick tilt_1 VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtilt_2 tilt_1 kick tilt VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtilt_sink tilt bias_n VSS VSS sg13_lv_nmos w=0.3u l=32u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* kick_n, high once kick has fallen. The pull-up is a 1/130 copy of the bias current, so
+* the threshold stays near an NMOS threshold: on a ramp at the fast corner kick only reaches
+* about 0.5 V, and an inverter at half the supply (0.15/4 um devices) read that as released.
+* The long stack keeps its leakage out of the release row (6.6 nA from one 0.15/4 um device
+* at ff, 110 C).
+xkick_invert_p kick_n bias_p VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_invert_1 kick_n kick kick_invert VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_invert_2 kick_invert kick VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* Bias kick ends with kick at the latest. Held by its own copy until about 1.5 us after kick
+* fell at the fast corner, 110 C, it kept bias_n 15 mV high and the sink pulled mirror_gate
+* past its final value (enable peak 10.8 % at range 0 with the tilt below but no return).
+xbias_end bias_kick kick_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Tilt while kicking: half a bias unit into node_a. Below Q1's turn-on node_a equals node_b
+* at any current, so the OTA's offset and the mirror's and resistors' errors would decide
+* which way the loop drives. The tilt lifts node_a by about 30 mV there (half a bias unit
+* into R2a), several times their 3-sigma sum, and the nominal circuit starts with up to
+* 100 nA into node_b (slow, -20 C).
+* Once Q1 conducts, node_a sits on its diode (about 4 kOhm against 60 kOhm at node_b), so the
+* same current moves the running balance far less than it would at node_b.
+* Two units at Q1's base take the tilt current back as Q1 nears its running density, so the
+* tilt fades before the release (enable peak 8.0 against 9.3 % at the fast corner, 110 C,
+* range 0). Their emitter switch is a stacked pair to keep its leakage out of the release row.
+* They carry selft=0 like the sense unit, because the kit's self-heating stalls at the zero
+* current of power-down. The source is small: a copy of the bias unit's 24/12 um put 1.2 pF
+* on bias_p and slowed the bias cell's start (ramp settling 18.2 us at the slow corner, 110 C).
+xtilt_on tilt_supply kick_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtilt_source tilt bias_p tilt_supply VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtilt_switch node_a kick_n tilt VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtilt_return_1 tilt node_a tilt_return VSS npn13G2 Nx=1 selft=0
+xtilt_return_2 tilt node_a tilt_return VSS npn13G2 Nx=1 selft=0
+xtilt_return_on_1 tilt_return kick tilt_return_on VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtilt_return_on_2 tilt_return_on kick VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 xwire_kick kick VSS cparasitic c=5f
 xwire_kick_store kick_store VSS cparasitic c=10f

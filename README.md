@@ -29,8 +29,9 @@ sources.
    bias_cascode)     ▼                                  ▼                              │
        └──► reuvref_ota (two-stage Miller,       reuvref_select ──► VREF (5 pF + gate)  │
             cascoded sink) ──► mirror_gate                                             │
-  kick on mirror_gate, bias_p and cascode_gate; driver held as a diode until the  ◄────┘
-  mirror runs; released on a copy of the mirror current, Q1's own current and bias_n
+  kick on mirror_gate, bias_p and cascode_gate, and a tilt into node_a; driver held ◄──┘
+  as a diode until the mirror runs; released on a copy of the mirror current, Q1's own
+  current and bias_n
   reuvref_headroom: VDD - string_top under about 0.13 V ──► starve, which ties pair_b to
   mirror_gate in reuvref_startup (no Miller wind-up while the mirror has no room)
   EN, RANGE ──► reuvref_control: pull-down, keeper and Schmitt trigger at each pin, glitch
