@@ -132,7 +132,7 @@ crossings: netlists gds
 
 # The enable edge at the slow corner, -20 C, over 100 fixed-seed mismatch samples at each
 # range, once with the core's schematic and once with the drawn core extracted, outside CI
-# because its 400 transients take about 17 minutes on 8 cores. A missed row fails the target
+# because its 400 transients take about 20 minutes on 8 cores. A missed row fails the target
 # after both runs. The results are recorded in the design notes with their run.
 ENABLE_SPREAD_CONFIG := signoff/reuvref_enable_spread.toml
 

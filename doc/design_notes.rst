@@ -948,7 +948,8 @@ A part stuck near half of VREF after EN rose
    to 11.35 us after, every final value within 98.66 to 102.0 % of nominal. These four runs
    were ``signoff sim signoff/reuvref_enable_spread.toml enable_spread -j 8``, with
    ``--schematic`` for the schematic ones, on the working tree of this change with the start-up
-   cell of commit a5ab5e6 copied in for the runs before the fix.
+   cell of commit a5ab5e6 copied in for the runs before the fix. ``make enable-spread`` on
+   commit e2ff1f6 gave the same figures after the fix, both rows met, in 20 minutes.
 
    The runs named with a variant below were copies of the decks of ``signoff sim`` runs on
    the extracted core with reuvref_startup replaced, on the nominal circuit; their folders

@@ -163,7 +163,7 @@ Verilator), `make model-test` (the model's testbenches; `MODEL_COEFFICIENTS=FILE
 another coefficient file, model/reuvref_tt.coef by default), `make coefficients` (the three
 corner files from the model bench), `make enable-spread` (the enable edge at the slow
 corner, -20 C, over 100 mismatch samples a range on the core's schematic and on the drawn
-core, about 17 minutes on 8 cores and outside CI; the results are in the design notes),
+core, about 20 minutes on 8 cores and outside CI; the results are in the design notes),
 `make curvature-fit` (the drift bench at every corner
 and range, fitted to a line plus a T ln T term, about 4 minutes at two jobs and outside CI;
 the results are in the design notes), `make plot` (the layout plot), `make plots` (the

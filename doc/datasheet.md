@@ -124,9 +124,13 @@ blocks are not drawn yet. Their largest parts are the seven 48/6 um mirror units
 
 With EN tied to VDD, VREF settles within 1 % by 20 us after the start of a 10 us supply ramp at
 every corner, with no zero state. After an EN rising edge at steady supply it settles in 7 to
-12 us. The start-up overshoots by up to 8 % of the final value at the fast corner; a stage
-that must not see that should wait for the settling time. The start-up cell releases and
-then draws under 0.035 uA.
+11 us. Mismatch moves that by about a microsecond either way. At the slow corner, 1.08 V,
+-20 C, where the enable bench settles in 10.3 us (range 1), 100 mismatch samples at each
+range settled in 8.95 to 11.35 us with the drawn core and in 9.25 to 11.6 us with the core's
+schematic, every sample within 98.6 to 102.0 % of nominal (`make enable-spread` on commit
+e2ff1f6, a sweep outside CI). The start-up overshoots by up to 8 % of the final
+value at the fast corner; a stage that must not see that should wait for the settling time.
+The start-up cell releases and then draws under 0.04 uA.
 
 With EN low the mirror's gate is pulled to VDD, the OTA, equaliser and bias cell are cut off,
 VREF falls to within a few millivolts of ground and the supply current is under 1 uA. EN
@@ -135,16 +139,19 @@ edges, 5 us at the bottom) recovers within 20 us of the supply's return.
 
 The model draws the start-up as a delay and a first-order settle, with coefficients from the
 model bench at 110 C, range 1, where each corner starts slowest after the enable edge, so that
-a system check timed on the model never starts before the transistors have settled:
+a system check timed on the model does not start before the nominal transistors have settled
+(the fitted files settle 0.04 to 0.06 us after them). A part's own mismatch can delay it by
+more than that: the slow file settles 10.3 us after EN, and mismatch samples at the slow
+corner, -20 C took up to 11.6 us. A check that must never start early should therefore add
+1.5 us to the model's settling, or wait the 20 us that the specification allows.
 
 | Corner | Start-up level | Delay after the trigger | Time constant | Supply sensitivity |
 |---|---|---|---|---|
-| tt, 110 C | 0.948 V | 2.53 us | 1.57 us | 0.038 %/V |
-| slow, 110 C | 0.944 V | 3.90 us | 1.59 us | 0.087 %/V |
-| fast, 110 C | 0.951 V | 2.02 us | 1.34 us | 0.072 %/V |
+| tt, 110 C | 0.948 V | 2.76 us | 1.25 us | 0.038 %/V |
+| slow, 110 C | 0.944 V | 4.05 us | 1.35 us | 0.093 %/V |
+| fast, 110 C | 0.951 V | 2.41 us | 1.00 us | 0.071 %/V |
 
-These are the coefficient files of `make coefficients` run on commit a552b90 and committed in
-bb6854e. The start-up level
+These are the coefficient files of `make coefficients` run on commit dba706d. The start-up level
 is the supply at which VREF falls 1 % out of regulation on a slow supply fall. The model
 holds VREF at zero below it and starts again when the supply comes back through it with EN
 high.
