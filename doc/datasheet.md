@@ -24,7 +24,7 @@ where R3 is the string from the selected tap to ground and 2 is the ratio of M3 
 | VSS | ground | substrate and ground |
 | EN | input, CMOS level on VDD, Schmitt trigger, pulled down inside | high: running. Low or left open: power-down, VREF pulled to ground through the string. A low pulse of up to 50 ns is ignored |
 | RANGE | input, CMOS level on VDD, Schmitt trigger, pulled down inside | low or left open: 0.50 V. High: 0.80 V. Static while EN is high |
-| VREF | output | high impedance (the R3 string through a transmission gate), for a MOS gate and up to 5 pF |
+| VREF | output | high impedance (the R3 string through a transmission gate), for the gate of a MOS amplifier in parallel with 5 pF |
 
 EN and RANGE pass the transistor input stages of reuvref_control. The macro has no clocked
 logic and no digital block, so there is no logic flow or timing view.
@@ -61,7 +61,7 @@ rising threshold, so its resistance should stay under about 100 kOhm at 1.08 V.
 |---|---|---|---|---|
 | supply VDD | 1.08 | 1.20 | 1.32 | V |
 | die temperature | -20 | 27 | 110 | C |
-| load capacitance on VREF, with the gate of a 10/1 um NMOS | | 5 | 5 | pF |
+| load capacitance on VREF, with the gate of a 10/1 um NMOS | 5 | 5 | 5 | pF |
 | source impedance of EN and RANGE in the benches | | 1 | | kOhm |
 
 The corners of every figure below are tt (typical MOS, passives and HBT, 1.20 V), slow (ss,
@@ -128,8 +128,10 @@ every corner, with no zero state. After an EN rising edge at steady supply it se
 -20 C, where the enable bench settles in 10.3 us (range 1), 100 mismatch samples at each
 range settled in 8.95 to 11.35 us with the drawn core and in 9.25 to 11.6 us with the core's
 schematic, every sample within 98.6 to 102.0 % of nominal (`make enable-spread` on commit
-e2ff1f6, a sweep outside CI). The start-up overshoots by up to 8 % of the final
-value at the fast corner; a stage that must not see that should wait for the settling time.
+e2ff1f6, a sweep outside CI). With the 5 pF load the start-up overshoots by up to 8 % of the
+final value at the fast corner. With the gate alone it overshoots by more than 10 % after EN
+rises at the fast corner, 110 C. A stage that must not see the overshoot should wait for the
+settling time.
 The start-up cell releases and then draws under 0.04 uA.
 
 With EN low the mirror's gate is pulled to VDD, the OTA, equaliser and bias cell are cut off,
