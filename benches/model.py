@@ -245,7 +245,9 @@ rrange range_drive range 1k
 xdut vdd 0 en range vref reuvref
 xload vref 0 reuvref_load
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* trtol=1 as in the transient benches: without it the enable run stopped 3.5 us into the
+* ramp (time step too small in a core npn13G2, tt, 27 C, range 0)
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,7 +17,9 @@ xload vref 0 reuvref_load
 
 * rshunt (1 pS from every node) holds the extracted core's rppd bodies, nets of their own;
 * without it the first operating point, at zero supply, stalled for minutes (singular matrix)
-.option method=gear reltol=1e-4 rshunt=1e12
+* trtol=1 as in the other transient benches: with the start-up cell last in the top level
+* this ramp stopped 3.5 us in (time step too small in a core npn13G2, tt, 27 C, range 1)
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 set num_threads=1
 save v(vref) v(xdut.string_top) v(xdut.node_a) v(xdut.node_b) v(xdut.mirror_gate)
