@@ -992,3 +992,36 @@ A part stuck near half of VREF after EN rose
    was not traced. Without mismatch the extracted core stays down with 40 nA into node_b too
    (22.3 %), so it is not free of the fault; the schematic was not run so. The extraction
    adds only 77 and 40 fF of wiring to node_a and node_b, against the 4.8 pF on node_a.
+
+The old tilt's leakage had flattened the drift at tt
+   In the .ci/run of commit 98d1c11 the drift at tt, range 1 read 6.90 ppm/C, against 5.35
+   before. The drift deck of that run and a copy with the start-up cell and top-level order
+   of commit a5ab5e6, reduced to 110 C with every node saved, differed at node_a by 19 uV and at VREF by
+   -174 uV. With the old tilt's first device taken out, the old cell gave VREF within 0.03 uV of
+   the new cell with its tilt path taken out (0.797773 V): the old tilt's two kick-gated
+   devices, off but leaking out of node_b at 110 C, had lifted VREF there by about 0.15 mV,
+   and the new tilt path's two npn13G2 units draw about 1.2 nA of base current from node_a
+   (their emitter switch's leakage), which lowers it by 21 uV. A PMOS switch in their base
+   path in place of the emitter switch, tried on single decks after the verification runs,
+   gave 6.70 ppm/C, an enable peak of 7.0 % and a release current of 0.034 to 0.035 uA at
+   the fast corner, 110 C, range 0; it was not carried through the rows and the mismatch sweep.
+
+Time steps too small after the start-up cell moved
+   The .ci/run of commit 98d1c11 on a clean clone stopped the main and supply benches at tt,
+   27 C, range 1, and the model bench's enable run at tt, 27 C, range 0, each 3.5 us into the
+   supply ramp with a time step too small in a core npn13G2 unit. The same decks ran with
+   trtol=1, and also with the start-up cell back in its old place in the top level, so the
+   order of the netlist had tipped the integration. These three transients now take
+   trtol=1, as every other transient bench does (``signoff sim signoff/reuvref.toml main
+   supply --corner tt,slow,fast -j 8`` met every row, and ``make coefficients`` gave the same
+   start-up coefficients to 0.01 us). The two faults judged on model rows failed in that run
+   only because those rows had no value without the fault either.
+
+CI's time with the new start-up cell
+   The .ci/run of commit 98d1c11 took 45.9 minutes, its spec check 2032 s, against 29.6
+   minutes for commit 215c0b5. Run alone, one glitch deck at the fast corner, range 0, 5 us
+   took 42.7 s with the new start-up cell and 34.6 s with the old one (more time in the
+   matrix factorisation, 20.4 against 14.6 s, for 6876 against 6455 iterations). The same
+   decks vary much more under load: the dip bench's 36 runs took 821 s of simulation with
+   the enable, startup and startup_skew benches beside it and 1541 s inside that .ci/run.
+   How much of the 16 minutes the cell costs was not separated from that load.
