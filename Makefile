@@ -90,12 +90,12 @@ model-test: build/model/tb/reuvref_tb build/model/unknown/reuvref_unknown_tb.vvp
 # Coefficient files for full-chip simulation, one for each corner, from the model bench.
 # They are committed, so rerun this after a change of the circuit. The blocks are fitted over
 # temperature in any run, but the start-up comes from the run's own temperature, so each file
-# is made at 110 C on range 1, where every corner starts slowest after the enable edge since
-# the bias kick is released on the bias current; a file that settles before the transistors
-# would let a system check start too early. A missed row does not stop the
+# is made at 27 C on range 1, where every corner starts slowest after the enable edge with the
+# start-up cell's tilt into node_a (110 C before it); a file that settles before the
+# transistors would let a system check start too early. A missed row does not stop the
 # copy, because the committed-file rows judge the files that this target replaces; the bench
 # must still have run and written its file.
-CORNER_TEMPERATURES := tt:110 slow:110 fast:110
+CORNER_TEMPERATURES := tt:27 slow:27 fast:27
 
 coefficients: netlists gds model
 	commit=$$(git describe --always --dirty); \
