@@ -1025,3 +1025,11 @@ CI's time with the new start-up cell
    decks vary much more under load: the dip bench's 36 runs took 821 s of simulation with
    the enable, startup and startup_skew benches beside it and 1541 s inside that .ci/run.
    How much of the 16 minutes the cell costs was not separated from that load.
+
+The committed model files led the transistors at 27 C
+   In the .ci/run of commit 2d9368e the files fitted at 110 C settled 0.07 to 0.17 us before
+   the transistors at tt, slow and fast, 27 C, range 1, and at fast, -20 C, range 1
+   (model_committed_settle). With the tilt into node_a the enable edge now settles latest at
+   27 C on range 1 at every corner (8.63, 10.49 and 7.18 us there), so ``make coefficients``
+   fits every corner at 27 C; on commit b863d22 each fitted file settled 0.046 to 0.056 us
+   after the transistors at that point.

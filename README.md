@@ -207,8 +207,8 @@ Its coefficients are never typed in. The model bench (benches/model.py, a comman
 simulates the core alone, the mirror alone and two whole-circuit transients at each corner,
 fits the coefficients, writes them to a file in its run folder, runs the model in Verilator
 and compares it with the whole circuit at the corner's supply and the far end of the supply
-range. `make coefficients` copies the files of tt, slow and fast at their own temperatures
-to model/reuvref_tt.coef, model/reuvref_slow.coef and model/reuvref_fast.coef, which a
+range. `make coefficients` copies the files of tt, slow and fast, each run at 27 C on range 1
+where that corner's enable edge settles latest, to model/reuvref_tt.coef, model/reuvref_slow.coef and model/reuvref_fast.coef, which a
 full-chip simulation loads. model/reuvref_tb.sv is a self-checking Verilator testbench, and
 model/reuvref_unknown_tb.sv the Icarus Verilog test of an unknown EN and a clean reset; both
 run in `make test`.

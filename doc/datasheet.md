@@ -140,21 +140,21 @@ rising again restarts the reference as from power-up. A supply dip to 0.75 V or 
 edges, 5 us at the bottom) recovers within 20 us of the supply's return.
 
 The model draws the start-up as a delay and a first-order settle, with coefficients from the
-model bench at 110 C, range 1, where each corner starts slowest after the enable edge, so that
+model bench at 27 C, range 1, where each corner starts slowest after the enable edge, so that
 a system check timed on the model does not start before the nominal transistors have settled
-(the fitted files settle 0.03 to 0.05 us after them). A part's own mismatch can delay it by
-more than that: the slow file settles 10.3 us after EN, and mismatch samples at the slow
+(the fitted files settle 0.05 to 0.06 us after them). A part's own mismatch can delay it by
+more than that: the slow file settles 10.5 us after EN, and mismatch samples at the slow
 corner, -20 C took up to 11.6 us. A check that must never start early should therefore add
 1.5 us to the model's settling, or wait the 20 us that the specification allows.
 
 | Corner | Start-up level | Delay after the trigger | Time constant | Supply sensitivity |
 |---|---|---|---|---|
-| tt, 110 C | 0.948 V | 2.76 us | 1.25 us | 0.038 %/V |
-| slow, 110 C | 0.944 V | 4.05 us | 1.35 us | 0.092 %/V |
-| fast, 110 C | 0.951 V | 2.41 us | 1.00 us | 0.071 %/V |
+| tt, 27 C | 0.916 V | 2.02 us | 1.44 us | 0.027 %/V |
+| slow, 27 C | 0.917 V | 3.35 us | 1.55 us | -0.018 %/V |
+| fast, 27 C | 0.913 V | 1.44 us | 1.25 us | 0.055 %/V |
 
-These are the coefficient files of `make coefficients` run on commit c35dd8b and committed in
-8cfa22d. The start-up level is the supply at which VREF falls 1 % out of regulation on a slow
+These are the coefficient files of `make coefficients` run on commit b863d22 and committed in
+8870e66. The start-up level is the supply at which VREF falls 1 % out of regulation on a slow
 supply fall. The model holds VREF at zero below it and starts again when the supply comes
 back through it with EN high.
 
