@@ -1024,7 +1024,9 @@ CI's time with the new start-up cell
    matrix factorisation, 20.4 against 14.6 s, for 6876 against 6455 iterations). The same
    decks vary much more under load: the dip bench's 36 runs took 821 s of simulation with
    the enable, startup and startup_skew benches beside it and 1541 s inside that .ci/run.
-   How much of the 16 minutes the cell costs was not separated from that load.
+   How much of the 16 minutes the cell costs was not separated from that load. The green
+   .ci/run of commit 15385ca took 41.6 minutes (spec check 1954 s, faults 324 s), still over
+   the 30 minutes that CI aims at.
 
 The committed model files led the transistors at 27 C
    In the .ci/run of commit 2d9368e the files fitted at 110 C settled 0.07 to 0.17 us before

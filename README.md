@@ -46,8 +46,8 @@ counts into build/gds/reuvref_core.gds.
 
 ## Results
 
-Figures of the .ci/run of commit 0f65991 on a clean clone with an empty HOME, on 2026-12-26
-(`make test`, 29.2 minutes). Every row of signoff/reuvref.toml was met (49 of 49) and it
+Figures of the .ci/run of commit 15385ca on a clean clone with an empty HOME, on 2026-12-26
+(`make test`, 41.6 minutes). Every row of signoff/reuvref.toml was met (50 of 50) and it
 caught its four planted faults, and signoff/reuvref_core.toml passed DRC, LVS, extraction,
 its drift rows and its layout fault. Both ended SIGNOFF PASS. The clone sat where no
 ../shared/lock lies beside it, so signoff's lock check was not applicable there; `signoff
@@ -64,59 +64,62 @@ it.
 | Row | Limit | Worst (where) | Range of values | Source | Status |
 |---|---|---|---|---|---|
 | VREF error, typical corner | -1 to 1 % | -0.19 % (tt, range 1) | -0.19 to -0.18 % | extracted | met |
-| VREF error over -20 to 110 C, all corners | -3 to 3 % | -0.67 % (fast, range 1, 110 C) | -0.67 to 0.43 % | extracted | met |
-| drift, box method, each range | at most 50 ppm/C | 15.5 ppm/C (slow, range 0) | 4.9 to 15.5 ppm/C | extracted | met |
-| drift at the typical corner (stretch) | at most 25 ppm/C | 5.35 ppm/C (tt, range 1) | 4.94 to 5.35 ppm/C | extracted | met |
-| 3-sigma spread, 40 mismatch samples, 27 C (mean minus and plus 3 sigma) | -3 to 3 % | -2.07 % (tt, range 1) | range 0 -2.04 to 1.73 %, range 1 -2.07 to 1.73 %; 3 sigma about the mean 1.88 % (range 0) and 1.90 % (range 1) | extracted | met |
-| supply rejection, DC to 10 kHz | at least 40 dB | 47.3 dB at 10 kHz (slow, range 1, 110 C) | 47.3 to 64.4 dB | extracted | met |
-| own row: supply rejection at 1.08 and 1.32 V, every corner | at least 40 dB | 45.9 dB (fast, 1.08 V, range 1, 110 C) | 45.9 to 64.4 dB | extracted | met |
-| phase margin of the core loop | at least 55 deg | 62.6 deg (fast, range 1, -20 C) | 62.6 to 86.6 deg | extracted | met |
+| VREF error over -20 to 110 C, all corners | -3 to 3 % | -0.74 % (fast, range 1, 110 C) | -0.74 to 0.43 % | extracted | met |
+| drift, box method, each range | at most 50 ppm/C | 15.4 ppm/C (fast, range 1) | 6.5 to 15.4 ppm/C | extracted | met |
+| drift at the typical corner (stretch) | at most 25 ppm/C | 6.90 ppm/C (tt, range 1) | 6.47 to 6.90 ppm/C | extracted | met |
+| 3-sigma spread, 40 mismatch samples, 27 C (mean minus and plus 3 sigma) | -3 to 3 % | -2.41 % (tt, range 0) | range 0 -2.41 to 1.87 %, range 1 -2.40 to 1.89 %; 3 sigma about the mean 2.14 % (range 0) and 2.15 % (range 1) | extracted | met |
+| supply rejection, DC to 10 kHz | at least 40 dB | 47.3 dB at 10 kHz (slow, range 1, 110 C) | 47.3 to 64.3 dB | extracted | met |
+| own row: supply rejection at 1.08 and 1.32 V, every corner | at least 40 dB | 46.2 dB (fast, 1.08 V, range 1, 110 C) | 46.2 to 64.3 dB | extracted | met |
+| phase margin of the core loop | at least 55 deg | 62.9 deg (fast, range 1, -20 C) | 62.9 to 86.6 deg | extracted | met |
 | own row: phase margin of the equaliser loop | at least 55 deg | 82.1 deg (fast, range 1, 110 C) | 82.1 to 93.1 deg | extracted | met |
 | own row: cascode_gate in the running state | at least 0.15 V | 0.227 V (slow, range 1, -20 C) | 0.227 to 0.366 V | extracted | met |
-| settling after a 10 us supply ramp | at most 20 us | 16.85 us (slow, range 1, -20 C) | 11.45 to 16.85 us | extracted | met |
-| final VREF after the ramp | 97 to 103 % | 99.33 % (fast, range 1, 110 C) | 99.33 to 100.43 % | extracted | met |
+| settling after a 10 us supply ramp | at most 20 us | 16.8 us (slow, range 1, -20 C) | 12.05 to 16.8 us | extracted | met |
+| final VREF after the ramp | 97 to 103 % | 99.26 % (fast, range 1, 110 C) | 99.26 to 100.43 % | extracted | met |
 | OTA bias current 20 us into the ramp | at least 0.2 uA | 1.83 uA (slow, range 1, -20 C) | 1.83 to 3.68 uA | extracted | met |
-| start-up cell current after release | at most 0.05 uA | 0.034 uA (fast, range 0, 110 C) | 0.005 to 0.034 uA | extracted | met |
-| own row: peak VREF above final after the ramp | at most 10 % | 4.20 % (fast, range 0, 110 C) | 0 to 4.20 % | extracted | met |
-| settling after the enable edge | at most 20 us | 11.25 us (slow, range 1, 110 C) | 7.3 to 11.25 us | extracted | met |
-| final VREF after the enable edge | 97 to 103 % | 99.33 % (fast, range 1, 110 C) | 99.33 to 100.43 % | extracted | met |
-| own row: peak VREF above final after the enable edge | at most 10 % | 8.07 % (fast, range 0, 110 C) | 0 to 8.07 % | extracted | met |
-| own row: VREF in power-down after EN falls | at most 5 mV | 2.19 mV (fast, range 1, 110 C) | 0.01 to 2.19 mV | extracted | met |
-| own row: supply current in power-down | at most 1 uA | 0.82 uA (fast, range 0, 110 C) | 0.03 to 0.82 uA | extracted | met |
-| own rows: restart after power-down (settle, final, peak) | 20 us, 97 to 103 %, 10 % | 11.25 us, 99.33 %, 8.07 % | | extracted | met |
-| own rows: dip to 0.75 V and to 0 V, final VREF | 97 to 103 % | 99.33 % (fast, 0.75 V, range 1, 110 C) | 99.33 to 100.43 % | extracted | met |
-| own row: dip, settling after the supply returns | at most 20 us | 11.1 us (slow, 0 V, range 1, 110 C) | 0.45 to 11.1 us | extracted | met |
-| own row: dip, peak VREF above final | at most 10 % | 5.95 % (fast, 0 V, range 0, -20 C) | 0 to 5.95 % | extracted | met |
+| start-up cell current after release | at most 0.05 uA | 0.039 uA (fast, range 0, 110 C) | 0.005 to 0.039 uA | extracted | met |
+| own row: peak VREF above final after the ramp | at most 10 % | 3.88 % (fast, range 0, 110 C) | 0 to 3.88 % | extracted | met |
+| settling after the enable edge | at most 20 us | 10.6 us (slow, range 1, 27 C) | 6.95 to 10.6 us | extracted | met |
+| final VREF after the enable edge | 97 to 103 % | 99.26 % (fast, range 1, 110 C) | 99.26 to 100.43 % | extracted | met |
+| own row: peak VREF above final after the enable edge | at most 10 % | 8.01 % (fast, range 0, 110 C) | 0 to 8.01 % | extracted | met |
+| own row: VREF in power-down after EN falls | at most 5 mV | 2.18 mV (fast, range 1, 110 C) | 0.01 to 2.18 mV | extracted | met |
+| own row: supply current in power-down | at most 1 uA | 0.84 uA (fast, range 0, 110 C) | 0.03 to 0.84 uA | extracted | met |
+| own rows: restart after power-down (settle, final, peak) | 20 us, 97 to 103 %, 10 % | 10.5 us, 99.26 %, 8.01 % | | extracted | met |
+| own rows: dip to 0.75 V and to 0 V, final VREF | 97 to 103 % | 99.26 % (fast, 0.75 V, range 1, 110 C) | 99.26 to 100.43 % | extracted | met |
+| own row: dip, settling after the supply returns | at most 20 us | 12.35 us (slow, 0 V, range 1, 110 C) | 0.45 to 12.35 us | extracted | met |
+| own row: dip, peak VREF above final | at most 10 % | 5.73 % (slow, 0 V, range 0, 110 C) | 0 to 5.73 % | extracted | met |
 | supply current, typical corner | at most 60 uA | 47.2 uA (tt, range 0, 110 C) | 41.0 to 47.2 uA | extracted | met |
 | own row: supply current, every corner | at most 70 uA | 52.9 uA (fast, range 0, 110 C) | 37.0 to 52.9 uA | extracted | met |
-| own rows: start-up with a 3-sigma imbalance (final, settle, release) | 97 to 103 %, 20 us, 0.05 uA | 97.23 %, 16.95 us, 0.008 uA | | extracted | met |
-| model against transistors, at the corner's supply and the far supply end | at most 3 mV | 0.48 mV (fast, range 1, -20 C) | 0.03 to 0.48 mV | model and extracted | met |
-| own row: the committed coefficient files against transistors | at most 3 mV | 0.45 mV (fast, range 1, -20 C) | 0.04 to 0.45 mV | model and extracted | met |
-| own rows: the model's 1 % settling after the transistors' (its own fit, the committed file) | 0 to 1 us, at least 0 | 0.010 us (slow, range 0, 27 C), 0.037 us (fast, range 1, 110 C) | 0.010 to 0.078 us, 0.037 to 1.39 us | model and extracted | met |
+| own rows: start-up with a 3-sigma imbalance (final, settle, release) | 97 to 103 %, 20 us, 0.05 uA | 97.23 %, 16.9 us, 0.008 uA | | extracted | met |
+| own row: enable edge with a fixed 40 nA into node_b (slow, -20 C), settling | at most 20 us | 10.5 us | | extracted | met |
+| model against transistors, at the corner's supply and the far supply end | at most 3 mV | 0.64 mV (fast, range 1, 110 C) | 0.03 to 0.64 mV | model and extracted | met |
+| own row: the committed coefficient files against transistors | at most 3 mV | 0.67 mV (fast, range 1, 110 C) | 0.01 to 0.67 mV | model and extracted | met |
+| own rows: the model's 1 % settling after the transistors' (its own fit, the committed file) | 0 to 1 us, at least 0 | 0.002 us (fast, range 0, 110 C), 0.047 us (fast, range 1, 27 C) | 0.002 to 0.060 us, 0.047 to 0.77 us | model and extracted | met |
 | own row: the model's VREF error | -3 to 3 % | -0.68 % (fast, range 0, 110 C) | -0.68 to 0.43 % | model | met |
 | own row: the model's drift, box method | at most 50 ppm/C | 15.5 ppm/C (slow, range 1) | 7.0 to 15.5 ppm/C | model | met |
-| output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 253 uVrms (slow, range 1, 110 C) | 111 to 253 uVrms | extracted | missed, printed |
-| own rows: EN left open, VREF and supply current | at most 5 mV, at most 1 uA | 2.19 mV (fast, range 1, 110 C), 0.82 uA (fast, range 0, 110 C) | 0.01 to 2.19 mV, 0.02 to 0.82 uA | extracted | met |
+| output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 254 uVrms (slow, range 1, 110 C) | 111 to 254 uVrms | extracted | missed, printed |
+| own rows: EN left open, VREF and supply current | at most 5 mV, at most 1 uA | 2.18 mV (fast, range 1, 110 C), 0.84 uA (fast, range 0, 110 C) | 0.01 to 2.18 mV, 0.02 to 0.84 uA | extracted | met |
 | own rows: rising threshold of EN and RANGE | at most 70 % of VDD | 60.3 % (RANGE, slow, -20 C) | 57.2 to 60.3 % | control block | met |
 | own rows: falling threshold of EN and RANGE | at least 30 % of VDD | 33.8 % (EN, slow, -20 C) | 33.8 to 36.5 % | control block | met |
 | own row: supply current with one input at VDD/2, typical corner | at most 60 uA | 48.9 uA (RANGE from low, 110 C) | 1.9 to 48.9 uA | extracted | met |
 | own row: the same at every corner, 27 and 110 C | at most 70 uA | 55.5 uA (fast, RANGE from low, 110 C) | 0.9 to 55.5 uA | extracted | met |
 | own row: EN and RANGE held high through 1 kOhm at 1.08 V, lower decoded level | at least 90 % of VDD | 99.98 % (fast, 110 C) | 99.98 to 100.00 % | extracted | met |
-| own row: VREF after a low pulse on EN of 10 or 50 ns | at most 1 % | 0.0005 % (slow, range 1, 50 ns) | | extracted | met |
-| own rows: restart after a low pulse on EN of 0.2 to 5 us (settle, final, peak) | 20 us, 97 to 103 %, 10 % | 10.65 us, 99.33 %, 8.07 % | | extracted | met |
+| own row: VREF after a low pulse on EN of 10 or 50 ns | at most 1 % | 0.0004 % (slow, range 1, 10 ns) | | extracted | met |
+| own rows: restart after a low pulse on EN of 0.2 to 5 us (settle, final, peak) | 20 us, 97 to 103 %, 10 % | 10.4 us, 99.26 %, 8.01 % | | extracted | met |
 | DRC and LVS of the drawn core | no violation, match | no violation, match | | drawn core | met |
 | LU.b as the specification states it (layout/latchup.py, `make latchup`) | at most 20 um | 11.00 um | | drawn core | met |
 
-Thin margins: the enable, restart and glitch peaks (8.07 %) against 10 % at the fast corner,
-110 C, range 0; the start-up cell's current after release (0.034 uA) against 0.05 uA at the
-same point; the power-down current (0.82 uA) against 1 uA there; the model's own settling
-lag (0.010 us) above zero at slow, 27 C; and CI's time, 29.2 minutes against the 30 it aims
-at. The 3-sigma spread moved from -2.00 to 1.43 % in the release run to -2.04 to 1.73 %
-(range 0) here, with the latch-up ties and the new start-up cell. Neither changes the core's
-DC circuit, but the ties reorder the extracted core's devices (the two netlists were
-compared) and the start-up cell gains devices of its own, so the fixed seed need not draw the
-same 40 samples, and 40 samples fix sigma to about 11 %: with the input stages first in the
-top level, the same circuit gave 2.03 % for 3 sigma about the mean (design notes).
+Thin margins: the enable, restart and glitch peaks (8.01 %) against 10 % at the fast corner,
+110 C, range 0; the start-up cell's current after release (0.039 uA) against 0.05 uA at the
+same point; the power-down current (0.84 uA) against 1 uA there; the model's own settling
+lag (0.002 us) above zero at fast, 110 C; and CI's time, 41.6 minutes against the 30 it aims
+at (design notes, CI's time with the new start-up cell). The 3-sigma spread moved from
+-2.04/+1.73 % (range 0) in the .ci/run of commit 0f65991 to -2.41/+1.87 % here, because the
+start-up cell now comes after the analog blocks in the top level and the kit draws mismatch
+in netlist order, so the fixed seed drew new samples for them; 40 samples fix sigma to about
+11 %, and the same analog blocks have given 1.88 to 2.15 % for 3 sigma about the mean over
+the three sample sets drawn so far (design notes). After EN rises at the slow corner, -20 C, 100
+mismatch samples a range settle in 8.95 to 11.35 us on the drawn core and 9.25 to 11.6 us on
+the core's schematic (`make enable-spread` on commit e2ff1f6, outside CI).
 
 ## Release
 
@@ -145,8 +148,10 @@ start-up at the slow corner, -20 C, range 1 fell from 19.05 to 16.85 us), the mo
 start-up is fitted at the 50 % crossing and the 1 % settling with own rows on the committed
 files, the supply current has a row at every corner, `make crossings` and `make
 curvature-fit` record sweeps outside CI (design notes), and EN and RANGE have input stages
-with a pull-down, a keeper and a Schmitt trigger, and EN a glitch filter, with own rows. The figures under Results are those
-of that CI run; the release verdicts above belong to commit 366b098, and no `signoff run
+with a pull-down, a keeper and a Schmitt trigger, and EN a glitch filter, with own rows. The
+start-up cell now tilts node_a while kicking, so that the enable edge no longer hangs near
+half of VREF with mismatch or with an imbalance into node_b (design notes, Enable edge with
+mismatch). The figures under Results are those of that CI run; the release verdicts above belong to commit 366b098, and no `signoff run
 --release` has been made since.
 
 reuvref has no clocked logic: EN and RANGE pass the transistor input stages of

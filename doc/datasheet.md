@@ -36,9 +36,10 @@ low, and a Schmitt trigger on long-channel devices, so that a pin held near mid-
 driver whose domain is off draws little current. EN passes a glitch filter: a rising EN acts at
 once, a falling EN after about 0.2 us, so a low pulse of up to 50 ns leaves VREF within 1 %
 and a longer one powers the reference down and restarts it within the enable rows. The
-figures are from the .ci/run of commit 0f65991 (thresholds on reuvref_control alone, the rest
+figures are from the .ci/run of commit 15385ca (thresholds on reuvref_control alone, the rest
 on the whole circuit with the drawn core extracted; all corners, -20, 27 and 110 C); the
-hysteresis, pull-down and keeper currents are printed by its benches without a row.
+hysteresis and pull-down currents are printed by its benches without a row, and the keeper
+current comes from the runs in the design notes (Input pins).
 
 | Parameter | Conditions | Min | Max | Unit |
 |---|---|---|---|---|
@@ -47,7 +48,7 @@ hysteresis, pull-down and keeper currents are printed by its benches without a r
 | hysteresis | as above | 0.24 | 0.32 | V |
 | pull-down current, pin held high | VDD 1.08 V | 33 | 97 | nA |
 | keeper current that a driver supplies until the pin reads high | | 1.2 | 4.3 | uA |
-| supply current, EN open | | | 0.82 | uA |
+| supply current, EN open | | | 0.84 | uA |
 | supply current, one input at VDD/2 | tt | | 48.9 | uA |
 | supply current, one input at VDD/2 | every corner | | 55.5 | uA |
 | low pulse on EN that is ignored (VREF within 1 %) | | 50 | | ns |
@@ -76,40 +77,40 @@ Verilator with the coefficients that its bench fitted at that corner; "drawn cor
 core's own layout checks. Unless a row says otherwise, min and max are over the three
 corners, the three temperatures and both ranges, and typ is tt, 27 C.
 
-The figures are those of the .ci/run of commit 0f65991 on a clean clone (2026-12-26), in which
-every row of signoff/reuvref.toml was met (49 of 49) and it ended SIGNOFF PASS; the release
+The figures are those of the .ci/run of commit 15385ca on a clean clone (2026-12-26), in which
+every row of signoff/reuvref.toml was met (50 of 50) and it ended SIGNOFF PASS; the release
 run of commit 366b098 is the last `signoff run --release`. Where typ has two values they are
 range 0 and range 1.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| VREF, RANGE low | | 0.4968 | 0.4991 | 0.5022 | V | extracted |
-| VREF, RANGE high | | 0.7946 | 0.7985 | 0.8034 | V | extracted |
+| VREF, RANGE low | | 0.4965 | 0.4991 | 0.5021 | V | extracted |
+| VREF, RANGE high | | 0.7941 | 0.7985 | 0.8034 | V | extracted |
 | VREF against nominal | tt, 27 C | | -0.18, -0.19 | | % | extracted |
-| VREF against nominal | | -0.67 | | 0.43 | % | extracted |
-| untrimmed spread, mean minus and plus 3 sigma of 40 mismatch samples | tt, 27 C | -2.07 | | 1.73 | % | extracted |
-| untrimmed spread, 3 sigma about the mean | tt, 27 C | | 1.88, 1.90 | | % | extracted |
-| drift, box method over -20 to 110 C | each corner and range | 4.9 | 4.9, 5.4 | 15.5 | ppm/C | extracted |
-| lowest supply rejection from DC to 10 kHz | | 47.3 | 59.0, 55.1 | | dB | extracted |
-| lowest supply rejection from DC to 10 kHz | VDD 1.08 and 1.32 V | 45.9 | | | dB | extracted |
+| VREF against nominal | | -0.74 | | 0.43 | % | extracted |
+| untrimmed spread, mean minus and plus 3 sigma of 40 mismatch samples | tt, 27 C | -2.41 | | 1.89 | % | extracted |
+| untrimmed spread, 3 sigma about the mean | tt, 27 C | | 2.14, 2.15 | | % | extracted |
+| drift, box method over -20 to 110 C | each corner and range | 6.5 | 6.5, 6.9 | 15.4 | ppm/C | extracted |
+| lowest supply rejection from DC to 10 kHz | | 47.3 | 58.7, 55.2 | | dB | extracted |
+| lowest supply rejection from DC to 10 kHz | VDD 1.08 and 1.32 V | 46.2 | | | dB | extracted |
 | supply current, running | tt, -20 to 110 C | 41.0 | 43.2 | 47.2 | uA | extracted |
 | supply current, running | every corner, -20 to 110 C | 37.0 | | 52.9 | uA | extracted |
-| supply current, EN low or open | | 0.02 | 0.04 to 0.05 | 0.82 | uA | extracted |
-| VREF with EN low or open | | 0.01 | 0.08, 0.13 | 2.19 | mV | extracted |
-| settling to 1 % from the start of a 10 us supply ramp, EN tied to VDD | | 11.5 | 15.2, 15.5 | 16.9 | us | extracted |
-| settling to 1 % after EN rises | | 7.3 | 9.0, 9.3 | 11.3 | us | extracted |
-| peak above final, supply ramp | | 0 | 1.9, 0 | 4.2 | % | extracted |
-| peak above final, EN rising, restarting or after a low pulse on EN | | 0 | 0 | 8.1 | % | extracted |
-| settling to 1 % after a supply dip to 0.75 V or 0 V returns | 1 us edges, 5 us at the bottom | 0.5 | 1.5 to 8.1 | 11.1 | us | extracted |
-| peak above final after a supply dip | | 0 | 0 to 3.8 | 5.9 | % | extracted |
-| start-up cell current after release | | 0.005 | 0.008 | 0.034 | uA | extracted |
-| phase margin of the core loop | | 62.6 | 76.8, 78.2 | 86.6 | deg | extracted |
+| supply current, EN low or open | | 0.02 | 0.04 to 0.05 | 0.84 | uA | extracted |
+| VREF with EN low or open | | 0.01 | 0.07 to 0.08, 0.12 to 0.13 | 2.18 | mV | extracted |
+| settling to 1 % from the start of a 10 us supply ramp, EN tied to VDD | | 12.1 | 14.9, 15.2 | 16.8 | us | extracted |
+| settling to 1 % after EN rises | | 7.0 | 8.4, 8.8 | 10.6 | us | extracted |
+| peak above final, supply ramp | | 0 | 0.7, 0 | 3.9 | % | extracted |
+| peak above final, EN rising, restarting or after a low pulse on EN | | 0 | 0 | 8.0 | % | extracted |
+| settling to 1 % after a supply dip to 0.75 V or 0 V returns | 1 us edges, 5 us at the bottom | 0.5 | 1.5 to 7.1 | 12.4 | us | extracted |
+| peak above final after a supply dip | | 0 | 0 to 3.8 | 5.7 | % | extracted |
+| start-up cell current after release | | 0.005 | 0.008 | 0.039 | uA | extracted |
+| phase margin of the core loop | | 62.9 | 77.3, 77.7 | 86.6 | deg | extracted |
 | phase margin of the equaliser loop | | 82.1 | 87.7, 84.9 | 93.1 | deg | extracted |
-| output noise, 10 Hz to 100 kHz, estimated from .noise | | 111 | 134, 213 | 253 | uVrms | extracted |
-| model VREF, RANGE low | | 0.4966 | 0.4992 | 0.5022 | V | model |
+| output noise, 10 Hz to 100 kHz, estimated from .noise | | 111 | 135, 210 | 254 | uVrms | extracted |
+| model VREF, RANGE low | | 0.4966 | 0.4992 | 0.5021 | V | model |
 | model VREF, RANGE high | | 0.7946 | 0.7987 | 0.8034 | V | model |
 | model drift, box method over -20 to 110 C | each corner and range | 7.0 | 7.0 | 15.5 | ppm/C | model |
-| model against transistors | corner's supply and far end of the supply range | 0.03 | 0.10, 0.21 | 0.48 | mV | model and extracted |
+| model against transistors | corner's supply and far end of the supply range | 0.03 | 0.10, 0.22 | 0.64 | mV | model and extracted |
 
 ## Area
 
@@ -193,7 +194,7 @@ own RC, and moves VREF at once when RANGE changes while running.
 
 | Design | Untrimmed spread | Drift | PSRR at 10 kHz | Supply current |
 |---|---|---|---|---|
-| reuvref (extracted, run above) | -2.00 to 1.43 % (mean minus and plus 3 sigma, 40 samples; 3 sigma 1.72 %) | 4.9 to 15.5 ppm/C (-20 to 110 C, all corners) | 47.2 dB worst, 55.8 dB typ | 43 uA typ |
+| reuvref (extracted, run above) | -2.41 to 1.89 % (mean minus and plus 3 sigma, 40 samples; 3 sigma 2.14 and 2.15 %) | 6.5 to 15.4 ppm/C (-20 to 110 C, all corners) | 47.3 dB worst, 55.2 dB typ (range 1) | 43 uA typ |
 | Current-mode reference with parasitic vertical bipolars, 0.6 um CMOS, 603 mV: reference [10] of Design of a CMOS Voltage Reference Source using Geometric Programming (São Paulo, 2010), sections 2.3 and 2.5, Table 2.1 | not given | 15 ppm/C (0 to 100 C) | 44 dB | 18 uA |
 | MOS-only reference, 0.35 um CMOS, 670 mV: reference [8] of the same thesis, sections 2.1 and 2.5 | sigma 3.1 % | 10 to 20 ppm/C (0 to 80 C) | 47 dB at 100 Hz | 0.07 uA |
 | DTMOS reference, 650 mV: reference [9] of the same thesis, sections 2.2 and 2.5 | 2 % | 57 ppm/C (-20 to 100 C) | not given | 1.2 uA |
