@@ -99,9 +99,9 @@ xrelease_bias release bias_n VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.6
 
 * Power-down. The long switch on sense keeps its leakage out of the release row at 110 C.
 * The sense unit's collector floats in power-down once sense has fallen; after the first
-* tilt and the anti-windup switch were added, the enable bench stopped as EN fell (time step too small
-* in this npn13G2). This switch to ground (finding 23) did not cure that; the integration
-* settings of the benches did (design notes).
+* tilt and the anti-windup switch were added, the enable bench stopped as EN fell (time step
+* too small in this npn13G2). This switch to ground (finding 23) did not cure that; the
+* integration settings of the benches did (design notes).
 xoff_release release en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xoff_collector collector en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xoff_sense sense en_n VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
